@@ -1,0 +1,41 @@
+# ============================================================================
+# Makefile   SNIPT build, simulation and tests
+# ============================================================================
+PYTHON  ?= python3
+BUILD   := build
+COSIM   := $(BUILD)/snipt_cosim.vvp
+RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test clean
+
+all: $(COSIM)
+
+# ----------------------------------------------------------------------------
+# Logic for ngspice d_cosim
+# ----------------------------------------------------------------------------
+$(COSIM): $(RTL) benches/snipt_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $(RTL) benches/snipt_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Whole circuit at tt
+# ----------------------------------------------------------------------------
+sim: $(COSIM)
+	signoff sim signoff/snipt.toml whole --corner tt
+	grep -h '^snipt ' $(BUILD)/signoff/snipt.sim.whole/spec/whole/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Tests, sign-off and the open items
+# ----------------------------------------------------------------------------
+# Every configuration runs even after a failure, and the open items are
+# printed last, so a failing run still shows what stands open.
+test: $(COSIM)
+	$(PYTHON) -m pytest -q tests
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "==== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,88 @@
+# ============================================================================
+# whole.py   Whole-circuit bench figures from the logic's log lines
+# ============================================================================
+import os
+import re
+import sys
+from pathlib import Path
+
+INTERVAL_PS = 10000
+Q_ONE = 4096
+
+FORMS = {
+    "sample": r"time_ns=(?P<time_ns>[0-9.]+) mode=(?P<mode>cal_n0|cal_n50|pin) phase=(?P<phase>[0-9a-fA-F]{4})"
+              r" q=(?P<q>\d+) q_half=(?P<q_half>\d+) count=(?P<count>\d+) f=(?P<f>\d+) code=(?P<code>\d+)",
+    "calibrated": r"time_ns=(?P<time_ns>[0-9.]+) n0=(?P<n0>\d+) n50=(?P<n50>\d+) lsb_q=(?P<lsb_q>\d+)",
+    "reading": r"time_ns=(?P<time_ns>[0-9.]+) raw_code=(?P<raw_code>\d+) result_ps=(?P<result_ps>\d+)"
+               r" lsb_q=(?P<lsb_q>\d+) offset_code=(?P<offset_code>\d+)"
+               r" overrange=(?P<overrange>[01]) underrange=(?P<underrange>[01])",
+}
+
+
+class LogError(ValueError):
+    pass
+
+
+def events(text):
+    """(kind, fields) of every line that starts with 'snipt '."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("snipt "):
+            continue
+        kind, _, rest = line[len("snipt "):].partition(" ")
+        match = re.fullmatch(FORMS[kind], rest.strip()) if kind in FORMS else None
+        if match is None:
+            raise LogError(f"line {number} does not parse: {line!r}")
+        fields = {key: value if key in ("mode", "phase") else float(value) if key == "time_ns" else int(value)
+                  for key, value in match.groupdict().items()}
+        found.append((kind, fields))
+    return found
+
+
+def figures(found):
+    calibrations = [index for index, (kind, _) in enumerate(found) if kind == "calibrated"]
+    if not calibrations:
+        raise LogError("no calibrated line")
+    calibration = found[calibrations[-1]][1]
+    readings = [fields for kind, fields in found[calibrations[-1] + 1:] if kind == "reading"]
+    if len(readings) < 2:
+        raise LogError(f"{len(readings)} readings after calibration, two are needed")
+    r10, r20 = readings[:2]
+    for reading in (r10, r20):
+        if reading["overrange"] or reading["underrange"]:
+            raise LogError(f"reading at {reading['time_ns']} ns is flagged out of range")
+        if reading["lsb_q"] != calibration["lsb_q"]:
+            raise LogError(f"reading at {reading['time_ns']} ns used another lsb_q than the calibration")
+    if calibration["lsb_q"] == 0:
+        raise LogError("lsb_q is zero")
+
+    lsb_ps = calibration["lsb_q"] / Q_ONE
+    return {
+        "interval_error_lsb": abs(r20["result_ps"] - r10["result_ps"] - INTERVAL_PS) / lsb_ps,
+        "offset_ps": r10["result_ps"] - INTERVAL_PS,
+        "r10_ps": r10["result_ps"],
+        "r20_ps": r20["result_ps"],
+        "r10_code": r10["raw_code"],
+        "r20_code": r20["raw_code"],
+        "lsb_ps": lsb_ps,
+        "n0": calibration["n0"],
+        "n50": calibration["n50"],
+    }
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not path.is_file():
+            raise LogError(f"{path}: no such file")
+        result = figures(events(path.read_text(errors="replace")))
+    except ValueError as error:
+        print(f"whole: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
