@@ -7,7 +7,7 @@ COSIM   := $(BUILD)/snipt_cosim.vvp
 RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test clean
+.PHONY: all sim blocks test clean
 
 all: $(COSIM)
 
@@ -24,6 +24,12 @@ $(COSIM): $(RTL) benches/snipt_cosim.sv
 sim: $(COSIM)
 	signoff sim signoff/snipt.toml whole --corner tt
 	grep -h '^snipt ' $(BUILD)/signoff/snipt.sim.whole/spec/whole/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Block benches at every corner, outside CI
+# ----------------------------------------------------------------------------
+blocks:
+	signoff sim signoff/snipt.toml bus_driver_tb input_buffer_tb tspc_div8_tb --corner tt,ss,ff,sf,fs
 
 # ----------------------------------------------------------------------------
 # Tests, sign-off and the open items

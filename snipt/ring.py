@@ -1,13 +1,11 @@
 # ============================================================================
 # ring.py   Ring bench figures from ring.dat
 # ============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import measure, waves
+from . import measure, post, waves
 from .measure import ELEMENTS, REVOLUTIONS_CHECKED, MeasureError
 
 COLUMNS = (["time", "start", "stop", "vdd", "ivdd"]
@@ -66,15 +64,7 @@ def figures(columns):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "ring.dat"
-    try:
-        result = figures(waves.read(path, COLUMNS))
-    except ValueError as error:
-        print(f"ring: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("ring", argv, "ring.dat", lambda path: figures(waves.read(path, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 # ============================================================================
 # whole.py   Whole-circuit bench figures from the logic's log lines
 # ============================================================================
-import os
 import re
 import sys
-from pathlib import Path
+
+from . import post
 
 INTERVAL_PS = 10000
 Q_ONE = 4096
@@ -70,18 +70,14 @@ def figures(found):
     }
 
 
+def from_file(path):
+    if not path.is_file():
+        raise LogError(f"{path}: no such file")
+    return figures(events(path.read_text(errors="replace")))
+
+
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not path.is_file():
-            raise LogError(f"{path}: no such file")
-        result = figures(events(path.read_text(errors="replace")))
-    except ValueError as error:
-        print(f"whole: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("whole", argv, "run.log", from_file)
 
 
 if __name__ == "__main__":

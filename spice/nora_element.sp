@@ -51,8 +51,8 @@ xen_p_n1   en_p    enable      en_p_m  vss  sky130_fd_pr__nfet_01v8 w=1.3  l=0.1
 xen_p_n2   en_p_m  fb_p        vss     vss  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair drives the head inside t_en
 
 * Readout, phase = NAND(outb_p, phase_enable)
-xrd_p1     phase   outb_p       vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least load on outb_p, read only when static
+xrd_p1     phase   outb_p       vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ full tap swing into divider and logic at ss
 xrd_p2     phase   phase_enable vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least load on the static bus
-xrd_n1     phase   outb_p       rd_m  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least load on outb_p, read only when static
-xrd_n2     rd_m    phase_enable vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least load on the static bus
+xrd_n1     phase   outb_p       rd_m  vss   sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ full tap swing into divider and logic at ss
+xrd_n2     rd_m    phase_enable vss   vss   sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ series with n1, static bus edge is not timed
 .ends nora_element

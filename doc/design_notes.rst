@@ -1,0 +1,100 @@
+==================
+SNIPT design notes
+==================
+
+Each note records a failure met while the first transistor cut was built,
+with its cause and its fix. Figures come from the schematic (no layout is
+drawn yet) and name the bench and corner that gave them.
+
+1. Self-charge slack of 1.8 tp
+==============================
+
+The first sizing of the element gave a least self-charge slack of 96 ps
+(1.8 tp) at tt in the ring bench, against the design target of 4 tp. The
+path from element i+6 firing to element i being enabled again took 376 ps
+(7.2 tp): 73 ps in the output inverter of i+6, 32 ps in the precharge NOR of
+i+3, 127 ps to precharge out_n of i+3 against its sync pull-down, 80 ps in its
+output inverter and 65 ps in the enable NOR of i. The output inverters
+(1.26/0.64 um) and precharge devices (1.0/0.65 um) had been sized for their
+load alone.
+
+The output inverters were raised to 2.0/1.0 um, the precharge devices to
+2.0/1.3 um and the enable gating pairs to 2.0 and 1.3 um. The evaluation
+devices were raised by 10% to hold tp near 55 ps. With the later readout gate
+(note 4) the ring bench gives 4.1 tp at tt and 3.8 tp at ff.
+
+2. Element 0 did not start at ss
+================================
+
+With start devices of 0.42/0.84 um the ring bench at ss counted 48 faults:
+no element fired after Start. The p-half start PMOS, in series with the head
+device, could not lift out_p of element 0 past the keeper at 1.62 V and
+-40 C, and out_p stalled near 0.6 V. The start devices of element 0 are now
+half the input devices (0.84/1.65 um), and the dummies of the other elements
+follow them so that every element carries the same load.
+
+3. A late edge cleared a capture
+================================
+
+The Start and Stop flip-flops took arm as data. An edge that came after arm
+fell (the next shot during Static or Read) clocked a zero in, cleared
+`started`, and with it cleared the divider before hold had latched its bits.
+The data input is now arm OR Q, so only Precharge clears a capture. The input
+buffer block bench drives both pins after arm falls and checks that started
+and stopped stay high.
+
+4. The tap did not reach the divider at ss
+==========================================
+
+At ss and sf the whole bench calibrated to nonsense (N50 of 7 and 11 codes)
+although the ring ran through the whole 50 ns window. Element 15's readout
+gate, a minimum NAND, drives the tap wire, the divider input and the logic's
+buffer, and at ss its output rose to only 1.07 V of 1.62 V within the tap's
+high time, so the divider never counted. Every readout gate is now 1.26 um
+(the same in every element, so the loads stay equal), the tap swings to the
+rail, and the divider counts every element-15 firing at ss, sf and tt.
+
+5. Slow first revolution taken for a fault
+==========================================
+
+The first revolution after Start is slower than the steady ring (element 0
+is fired by its start devices and the two halves of the ring take a
+revolution to pull into step). Revolution windows placed from the mean LSB
+cut off element 15 of the first revolution, and the ring bench counted a
+false fault. The windows now start at element 0's own firings.
+
+6. A broken ring stopped the measurement
+========================================
+
+With the feedback taken from element i+6 (the planted fault), the ring kept
+running but slowly and partly out of order, and the measurement stopped with
+an error instead of counting faults. The LSB is now taken from every firing
+in time order, and a firing ahead of the element before it counts as a
+fault. The planted fault then gives 63 faults and a slack of -0.8 tp at tt.
+
+7. Time reversal in the logic co-simulation
+===========================================
+
+The first whole-bench run printed "time reversal in Icarus Shim VPI", which
+voids a run. d_cosim cuts back an analog step when the logic answers sooner
+than its output delay, and ngspice could then retreat behind the time that
+Icarus had already reached. The logic's output delay is now 200 ps, no less
+than the largest analog step of the bench, so no step is ever cut back.
+
+8. Ring bench too slow to finish
+================================
+
+A 2 ps maximum step over the 10 us Arm of the ring bench would have taken
+hours. The step is now free outside Run, and a train of breakpoints holds it
+near 5 ps while the ring runs, so the bench takes under two CPU minutes.
+
+9. Open: start-up skew of the first revolution
+==============================================
+
+In the first revolution the two halves of element 0 fire about 60 ps apart,
+and the element spacings alternate (25 ps and 86 ps at tt) for about one
+revolution before the sync latches pull the n and p chains into step. The
+steady ring is uniform to 0.1 ps. The spacing mismatch row, taken over all
+revolutions, is met at sf and fs, but readings shorter than one revolution
+carry this skew into their INL. The start pulses of the two halves are to be
+aligned when the element is drawn.

@@ -1,0 +1,52 @@
+# SNIPT
+
+SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (about 56 ps at the typical corner). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, more than 7 us at the typical corner. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
+
+The technique follows N. Petra et al., "NORA based TDC in 90 nm CMOS", Microelectronics Journal, 2013 (Section 3).
+
+## Block diagram
+
+The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The logic is SystemVerilog in `rtl/`.
+
+```
+ start ─┐  input_buffer                                     ring16
+ stop  ─┤  pin or reference select, Start and Stop  ─ start_pulse ─► element 0 (nora_initial)
+ ref   ─┘  flip-flops, one-shot, run enable                        elements 1..15 (nora_element)
+   ▲   │                                                            sync_latch on every element
+   │   └─ run_enable ─► bus_driver x3 (precharge, enable, static) ─► feedback bus i+3 → i
+   │                                                            │ phase[15:0]    │ tap (15), tap_half (7)
+   │ windows, arm, calibrating, precharge, static, hold         │                ▼
+ ┌─┴────────── logic (SystemVerilog, reference clock) ───┐      │            tspc_div8
+ │ sequencer, decoder with parity correction, scaler,     │◄─────┴── q[2:0], q_half, divided
+ │ serial divider, flags; counter on divided (10 bits)    │◄──────── started, stopped
+ └────────────────────────────────────────────────────────┘──► result_ps, raw_code, lsb_q, flags
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs GNU make, ngspice 45 with XSPICE d_cosim and its Icarus shim, Icarus Verilog 13, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this machine. `signoff` runs the benches at every corner and holds each figure to the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+
+Two commands cover normal work:
+
+```
+make sim     # whole circuit at tt: calibration, then a 10 ns and a 20 ns reading
+make test    # pytest, then signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` installs what is missing and runs `make test` on a clean clone.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One subcircuit per block; ring16.sp and tdc_core.sp are the levels above |
+| benches/ | ngspice decks of the whole, ring and noise benches, the d_cosim wrapper, block benches in blocks/ |
+| rtl/ | Counter, sequencer and logic top |
+| snipt/ | Python measurements that the benches run after ngspice |
+| tests/ | pytest tests, the logic smoke test and planted faults |
+| signoff/ | Configuration, the copy of the locked limits, and the pending list |
+| doc/ | Design review table and design notes |
