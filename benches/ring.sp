@@ -16,7 +16,8 @@ vbench vdd_bench 0 {vdd}
 .param t_arm   = 5n
 .param t_start = 10.005u
 .param t_again = {t_start + 3n}
-.param t_stop  = {t_start + 7.5n}
+* Run lasts 12 ns, three and a half revolutions at the largest LSB allowed (200 ps).
+.param t_stop  = {t_start + 12n}
 .param t_end   = {t_stop + 50n}
 .param edge    = 200p
 
@@ -108,7 +109,7 @@ xl_phase15 phase15 0 0 vdd_bench vdd_bench phase15_l sky130_fd_sc_hd__buf_2
 + v(q0) v(q1) v(q2) v(q_half) v(divided) v(started) v(stopped)
 
 * A train of breakpoints holds the step near 5 ps while the ring runs.
-vstep step 0 pulse(0 1 {t_start-1n} 4p 4p 1p 10p 1100)
+vstep step 0 pulse(0 1 {t_start-1n} 4p 4p 1p 10p 1550)
 rstep step 0 1meg
 
 .tran 100p {t_end} 0 1n

@@ -70,7 +70,12 @@ With the feedback taken from element i+6 (the planted fault), the ring kept
 running but slowly and partly out of order, and the measurement stopped with
 an error instead of counting faults. The LSB is now taken from every firing
 in time order, and a firing ahead of the element before it counts as a
-fault. The planted fault then gives 63 faults and a slack of -0.8 tp at tt.
+fault. At ss the broken ring was also too slow for three revolutions to fit
+before Stop, which again stopped the measurement. The run now lasts 12 ns,
+three and a half revolutions at the largest LSB of the specification (200 ps),
+and a ring slower than that owes the firings the bench cannot see, which count
+as missed. The planted fault then gives 44 faults and a slack of -1.0 tp at
+tt, 45 and -0.8 tp at ss, and 51 and -1.0 tp at ff.
 
 7. Time reversal in the logic co-simulation
 ===========================================
@@ -88,13 +93,17 @@ A 2 ps maximum step over the 10 us Arm of the ring bench would have taken
 hours. The step is now free outside Run, and a train of breakpoints holds it
 near 5 ps while the ring runs, so the bench takes under two CPU minutes.
 
-9. Open: start-up skew of the first revolution
-==============================================
+9. Start-up skew of the first revolution
+========================================
 
-In the first revolution the two halves of element 0 fire about 60 ps apart,
-and the element spacings alternate (25 ps and 86 ps at tt) for about one
-revolution before the sync latches pull the n and p chains into step. The
-steady ring is uniform to 0.1 ps. The spacing mismatch row, taken over all
-revolutions, is met at sf and fs, but readings shorter than one revolution
-carry this skew into their INL. The start pulses of the two halves are to be
-aligned when the element is drawn.
+With start devices of 0.84/1.65 um the n-half of element 0 fired 51 ps (tt)
+to 99 ps (ss) ahead of its p-half. The element spacings then alternated (25 ps
+and 86 ps at tt) for about one revolution before the sync latches pulled the
+n and p chains into step, so the first revolution alone had a spacing
+mismatch of 151% at sf and 94% at fs, while the steady ring was uniform to
+0.1 ps. The n start device is now 0.6 um and the p start device 2.5 um (the
+dummies follow), which brings the two halves within 18 ps at tt. The ring
+bench now gives a first-revolution mismatch of 12% (tt), 13% (ss), 15% (ff),
+23% (sf) and 48% (fs), and an overall mismatch of 1.9% at sf and 3.6% at fs.
+Readings shorter than one revolution still carry the fs figure into their
+INL. It is left for the corner and mismatch work.

@@ -26,9 +26,9 @@ the covering test is still to come (it then stands in ``signoff/pending``).
      - Serious
      - Half-revolution toggle on element 7 (q_half) and a parity correction
        of C in the decoder; divider bits latch one cycle after static.
-     - Decoder in the logic smoke test (every phase pattern). Logic bench
-       cases with each parity outcome and a ring run with Stop on element
-       15: pending.
+     - Decoder vectors with both parity outcomes near element 15 in the
+       logic smoke test. Logic bench cases with each parity outcome and a
+       ring run with Stop on element 15: pending.
    * - R2
      - Windows registered on the rising edge give a runt or a second edge, so
        element 0 is refired and the ring carries two wavefronts.
@@ -36,7 +36,8 @@ the covering test is still to come (it then stands in ``signoff/pending``).
      - Windows launched on the falling reference edge; identical Start and
        Stop flip-flops with arm as data, cleared in Precharge.
      - Ring bench (a second Start edge during Run, zero faults); whole bench
-       N50. Logic bench case of a second Start: pending.
+       N50 at every corner; input buffer block bench (edges after arm falls).
+       Logic bench case of a second Start: pending.
    * - R3
      - A shot with no echo leaves the sequencer in Run for ever.
      - Serious
@@ -71,7 +72,8 @@ the covering test is still to come (it then stands in ``signoff/pending``).
      - The ring power was under-budgeted at 1.2 GHz.
      - Serious
      - Quiet NAND readout gates, tp of 55 ps, budget net by net.
-     - Ring bench power at tt.
+     - Ring bench power at tt (core supply, ring, divider, input buffer and
+       bus drivers).
    * - R9
      - The whole bench needed 1.5 us, not 600 ns.
      - Minor

@@ -8,6 +8,10 @@ import numpy as np
 from . import measure, post, waves
 from .measure import ELEMENTS, REVOLUTIONS_CHECKED, MeasureError
 
+# Largest LSB of the specification; the bench runs long enough to show three
+# revolutions of a ring this slow.
+LSB_LIMIT = 200e-12
+
 COLUMNS = (["time", "start", "stop", "vdd", "ivdd"]
            + [f"{name}{index}" for name in ("p", "n", "en_n", "en_p") for index in range(ELEMENTS)])
 
@@ -38,8 +42,10 @@ def figures(columns):
     first = firsts[0]
     lsb = measure.lsb_seconds(p_rise, first, stop)
     period = ELEMENTS * lsb
-    if first + REVOLUTIONS_CHECKED * period + period / 2 > stop:
+    if first + REVOLUTIONS_CHECKED * period + period / 2 > stop and lsb <= LSB_LIMIT:
         raise MeasureError("Stop comes before three revolutions are over; lengthen the bench")
+    # A ring slower than the specification allows owes firings that the bench
+    # never sees, and they count as missed.
     early, counted = measure.firing_faults(p_rise, start, first, period)
 
     slacks = (measure.selfcharge_slacks(p_rise, p_rise, en_n, first, lsb, active_low=False)
@@ -50,6 +56,7 @@ def figures(columns):
     run = measure.in_order_run(p_rise, start, stop)
     if len(run) > ELEMENTS:
         result["spacing_mismatch_pct"] = measure.spacing_mismatch_pct(run)
+        result["first_revolution_mismatch_pct"] = measure.spacing_mismatch_pct(run[:ELEMENTS + 1])
     result["faults"] = early + counted + late
     if slacks:
         least = min(slack for slack, _ in slacks)

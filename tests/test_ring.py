@@ -66,7 +66,7 @@ def test_dead_ring_misses_every_firing():
     assert ring.figures(case.columns())["faults"] == 48
 
 
-def test_short_bench_fails():
+def test_short_bench_fails_for_a_ring_inside_the_limit():
     with pytest.raises(MeasureError):
         ring.figures(Ring(TP, revolutions=2.5).columns())
 
@@ -103,6 +103,18 @@ def test_slow_first_revolution_is_not_a_fault():
     assert ring.figures(case.columns())["faults"] == 0
 
 
+def test_first_revolution_mismatch_is_not_diluted():
+    # link 4 -> 5 is 20% long in the first revolution only
+    case = Ring(TP)
+    steady = case.firing
+    case.firing = lambda element, revolution: steady(element, revolution) + (
+        0.2 * TP if revolution == 0 and element > 4 else 0.2 * TP if revolution > 0 else 0)
+    result = ring.figures(case.columns())
+    first = 100 * 0.2 / (1 + 0.2 / 16)
+    assert result["first_revolution_mismatch_pct"] == pytest.approx(first, rel=0.02)
+    assert result["spacing_mismatch_pct"] < first / 3
+
+
 def test_firing_out_of_ring_order_is_a_fault_and_still_measured():
     case = Ring(TP)
     steady = case.firing
@@ -114,3 +126,11 @@ def test_firing_out_of_ring_order_is_a_fault_and_still_measured():
     assert result["lsb_ps"] == pytest.approx(50, abs=0.5)
     # spacing comes from the firings in ring order, which end at the swap
     assert result["spacing_mismatch_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_ring_slower_than_the_limit_owes_its_unseen_firings():
+    # 250 ps elements: elements 0 to 7 of the second revolution fire before Stop
+    case = Ring(250e-12, revolutions=1.45)
+    result = ring.figures(case.columns(step=4e-12))
+    assert result["lsb_ps"] == pytest.approx(250, abs=1)
+    assert result["faults"] == 16 + 8
