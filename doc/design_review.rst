@@ -7,8 +7,10 @@ SNIPT design review findings
 
 The plan was reviewed before design by readers who had only the specification
 and the plan. Each finding below was shown with a failing case and is fixed in
-the design. The last column names the test or run that covers it, or says that
-the covering test is still to come (it then stands in ``signoff/pending``).
+the design. The figures in the failing cases are the reviewers' hand
+estimates, not simulation results. The last column names the test or run that
+covers the finding, or says that the covering test is still to come (it then
+stands in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +81,10 @@ the covering test is still to come (it then stands in ``signoff/pending``).
      - Minor
      - Small step only while the ring runs; corners of the whole bench start
        first.
-     - Each bench's CPU time in the CI log.
+     - The whole bench runs 2.35 us, because the second pin reading waits
+       until the first is scaled. It took 9 CPU minutes at tt
+       (``signoff sim signoff/snipt.toml whole --corner tt``), and the whole
+       CI sign-off run about 10 minutes on 8 cores.
    * - R10
      - Model delays taken from the ring reproduce its LSB by construction.
      - Minor

@@ -1,6 +1,6 @@
 # SNIPT
 
-SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (about 56 ps at the typical corner). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, more than 7 us at the typical corner. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
+SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56 ps at the typical corner in the ring bench, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
 
 The technique follows N. Petra et al., "NORA based TDC in 90 nm CMOS", Microelectronics Journal, 2013 (Section 3).
 
@@ -24,7 +24,22 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/snipt.toml` of CI on a clean clone, and every one is simulated on the schematic: no block is drawn yet, so nothing is extracted. The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| function_typical, calibrated 20 ns minus 10 ns error | at most 3 | 0.20 | | | | | LSB | whole |
+| interval_error, the same at every corner | at most 3 | 0.20 | 0.40 | 0.41 | 0.40 | 0.20 | LSB | whole |
+| offset, Start/Stop offset after calibration | reported | 11 | 55 | 16 | 35 | -11 | ps | whole |
+| lsb_mean, mean LSB before calibration | 30 to 200 | 56.3 | 93.1 | 41.7 | 59.4 | 54.5 | ps | ring |
+| lsb_fine, mean LSB at typical (stretch) | at most 60 | 56.3 | | | | | ps | ring |
+| startup_faults, over three revolutions after a 10 us Arm | 0 | 0 | 0 | 0 | 0 | 0 | faults | ring |
+| selfcharge_slack, least enable lead | at least 0 | 230 | 420 | 162 | 250 | 218 | ps | ring |
+| spacing_mismatch, adjacent elements | at most 20 | | | | 1.9 | 3.6 | % | ring |
+| power, core supply while measuring | at most 8 | 6.14 | | | | | mW | ring |
+| single_shot, 20 ns reading, estimate from .noise | reported | 0.97 | 1.05 | 0.91 | 0.96 | 0.98 | ps rms | noise |
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). The planted fault (feedback bus from element i+6) is caught by startup_faults in the same run. `doc/design_notes.rst` records the design failures met while the circuit was built, and `doc/design_review.rst` holds the review of the plan.
 
 ## Use
 
