@@ -21,7 +21,7 @@ load alone.
 The output inverters were raised to 2.0/1.0 um, the precharge devices to
 2.0/1.3 um and the enable gating pairs to 2.0 and 1.3 um. The evaluation
 devices were raised by 10% to hold tp near 55 ps. With the later readout gate
-(note 4) the ring bench gives 4.1 tp at tt and 3.8 tp at ff.
+(note 4) the CI sign-off run gives 4.1 tp at tt and 3.9 tp at ff.
 
 2. Element 0 did not start at ss
 ================================
@@ -74,8 +74,9 @@ fault. At ss the broken ring was also too slow for three revolutions to fit
 before Stop, which again stopped the measurement. The run now lasts 12 ns,
 three and a half revolutions at the largest LSB of the specification (200 ps),
 and a ring slower than that owes the firings the bench cannot see, which count
-as missed. The planted fault then gives 44 faults and a slack of -1.0 tp at
-tt, 45 and -0.8 tp at ss, and 51 and -1.0 tp at ff.
+as missed. With the fault patch applied to the final design, the ring bench
+gives 45 faults and a slack of -1.0 tp at tt, 46 and -0.8 tp at ss, and 46
+and -1.0 tp at ff.
 
 7. Time reversal in the logic co-simulation
 ===========================================
@@ -91,7 +92,8 @@ than the largest analog step of the bench, so no step is ever cut back.
 
 A 2 ps maximum step over the 10 us Arm of the ring bench would have taken
 hours. The step is now free outside Run, and a train of breakpoints holds it
-near 5 ps while the ring runs, so the bench takes under two CPU minutes.
+near 5 ps while the ring runs. The 12 ns ring bench now takes 1.3 CPU
+minutes at tt (``signoff sim signoff/snipt.toml ring --corner tt``).
 
 9. Start-up skew of the first revolution
 ========================================

@@ -82,7 +82,7 @@ stands in ``signoff/pending``).
      - Small step only while the ring runs; corners of the whole bench start
        first.
      - The whole bench runs 2.35 us, because the second pin reading waits
-       until the first is scaled. It took 9 CPU minutes at tt
+       until the first is scaled. It takes 5.2 CPU minutes at tt
        (``signoff sim signoff/snipt.toml whole --corner tt``), and the whole
        CI sign-off run about 10 minutes on 8 cores.
    * - R10

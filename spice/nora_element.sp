@@ -17,8 +17,8 @@ xp_dummy   out_p  vdd    head_p vdd         sky130_fd_pr__pfet_01v8 w=2.5  l=0.1
 xp_head    head_p en_p   vdd    vdd         sky130_fd_pr__pfet_01v8 w=6.6  l=0.15 ad=1.91  as=1.91  pd=13.8 ps=13.8 $ twice the input, so the stack costs little
 
 * Keepers
-xn_keep    out_n  outb_n vdd    vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, 5% of the pull-down
-xp_keep    out_p  outb_p vss    vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, 5% of the pull-up
+xn_keep    out_n  outb_n vdd    vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, weak against the pull-down
+xp_keep    out_p  outb_p vss    vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, weak against the pull-up
 
 * Output inverters
 xn_outp    outb_n out_n  vdd    vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ feedback wire and four gates inside t_pre

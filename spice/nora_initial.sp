@@ -7,18 +7,18 @@
 * n-NORA inverter
 xn_pre     out_n  pre_n  vdd    vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ precharge inside t_pre against the sync pull-down
 xn_in      out_n  in_p   foot_n vss         sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88 ps=3.88 $ sets tp against the next p input
-xn_start   out_n start_pulse foot_n vss     sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fires out_n together with out_p
+xn_start   out_n start_pulse foot_n vss     sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to the p start, both halves fire together
 xn_foot    foot_n en_n   vss    vss         sky130_fd_pr__nfet_01v8 w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ twice the input, so the stack costs little
 
 * p-NORA inverter
 xp_pre     out_p  pre_p  vss    vss         sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ precharge inside t_pre against the sync pull-up
 xp_in      out_p  in_n   head_p vdd         sky130_fd_pr__pfet_01v8 w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ twice the n input for hole mobility
-xp_start   out_p start_pulse_b head_p vdd   sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fires out_p alone at ss, together with out_n
+xp_start   out_p start_pulse_b head_p vdd   sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to the n start, both halves fire together
 xp_head    head_p en_p   vdd    vdd         sky130_fd_pr__pfet_01v8 w=6.6  l=0.15 ad=1.91  as=1.91  pd=13.8 ps=13.8 $ twice the input, so the stack costs little
 
 * Keepers
-xn_keep    out_n  outb_n vdd    vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, 5% of the pull-down
-xp_keep    out_p  outb_p vss    vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, 5% of the pull-up
+xn_keep    out_n  outb_n vdd    vdd         sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, weak against the pull-down
+xp_keep    out_p  outb_p vss    vss         sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds 10 us at ff 85 C, weak against the pull-up
 
 * Output inverters
 xn_outp    outb_n out_n  vdd    vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ feedback wire and four gates inside t_pre

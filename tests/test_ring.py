@@ -108,7 +108,7 @@ def test_first_revolution_mismatch_is_not_diluted():
     case = Ring(TP)
     steady = case.firing
     case.firing = lambda element, revolution: steady(element, revolution) + (
-        0.2 * TP if revolution == 0 and element > 4 else 0.2 * TP if revolution > 0 else 0)
+        0.2 * TP if revolution > 0 or element > 4 else 0)
     result = ring.figures(case.columns())
     first = 100 * 0.2 / (1 + 0.2 / 16)
     assert result["first_revolution_mismatch_pct"] == pytest.approx(first, rel=0.02)
