@@ -108,11 +108,14 @@ xl_phase15 phase15 0 0 vdd_bench vdd_bench phase15_l sky130_fd_sc_hd__buf_2
 + v(xcore.xring.xe12.en_p) v(xcore.xring.xe13.en_p) v(xcore.xring.xe14.en_p) v(xcore.xring.xe15.en_p)
 + v(q0) v(q1) v(q2) v(q_half) v(divided) v(started) v(stopped)
 
-* A train of breakpoints holds the step near 5 ps while the ring runs.
-vstep step 0 pulse(0 1 {t_start-1n} 4p 4p 1p 10p 1550)
-rstep step 0 1meg
-
-.tran 100p {t_end} 0 1n
+* The step follows the truncation error at trtol = 1, which keeps every edge
+* to about 1 ps while the ring runs and lets it grow to 10 ns in the Arm.
+* Against runs with the step held under 5 ps these settings move lsb_ps by
+* 0.2 to 0.4%, selfcharge_slack_ps by under 1 ps and spacing_mismatch_pct by
+* 0.3 points at most over the five corners (SNIPT design notes, "Benches too
+* slow for the stock ngspice").
+.options trtol=1 klu
+.tran 100p {t_end} 0 10n
 
 .control
 run

@@ -17,9 +17,15 @@ vbench vdd_bench 0 {vdd}
 * 212.5 ns (N0) and 487.5 ns to 537.5 ns (N50), and ready rises at 762.5 ns.
 * The second pin reading waits until the first one is scaled (ready again at
 * 1687.5 ns), and its result is valid at 2337.5 ns.
+* After the first Stop the sequencer holds Freeze to 912.5 ns, Static (arm low,
+* hold low) to 937.5 ns and Read (hold high) to 962.5 ns, when Precharge
+* clears the captures. A second Start and Stop edge in Static and again in
+* Read must leave both captures and the first reading as they were.
 .param t_reset  = 100n
 .param t_start1 = 794.8n
 .param t_stop1  = {t_start1 + 10n}
+.param t_static = 920n
+.param t_read   = 945n
 .param t_start2 = 1695.8n
 .param t_stop2  = {t_start2 + 20n}
 .param t_end    = 2350n
@@ -29,9 +35,13 @@ vbench vdd_bench 0 {vdd}
 * Pins from 50 ohm with real edges
 * ----------------------------------------------------------------------------
 vstart start_source 0 pwl(0 0 {t_start1} 0 {t_start1+edge} {vdd} {t_start1+5n} {vdd} {t_start1+5n+edge} 0
++ {t_static} 0 {t_static+edge} {vdd} {t_static+2n} {vdd} {t_static+2n+edge} 0
++ {t_read} 0 {t_read+edge} {vdd} {t_read+2n} {vdd} {t_read+2n+edge} 0
 + {t_start2} 0 {t_start2+edge} {vdd} {t_start2+5n} {vdd} {t_start2+5n+edge} 0)
 rstart start_source start 50
 vstop  stop_source 0 pwl(0 0 {t_stop1} 0 {t_stop1+edge} {vdd} {t_stop1+5n} {vdd} {t_stop1+5n+edge} 0
++ {t_static+5n} 0 {t_static+5n+edge} {vdd} {t_static+7n} {vdd} {t_static+7n+edge} 0
++ {t_read+5n} 0 {t_read+5n+edge} {vdd} {t_read+7n} {vdd} {t_read+7n+edge} 0
 + {t_stop2} 0 {t_stop2+edge} {vdd} {t_stop2+5n} {vdd} {t_stop2+5n+edge} 0)
 rstop  stop_source stop 50
 vref   reference_source 0 pulse(0 {vdd} {12.5n-edge/2} {edge} {edge} {12.5n-edge} 25n)
@@ -116,30 +126,28 @@ xb_stop_window  stop_window_d  0 0 vdd_bench vdd_bench stop_window  sky130_fd_sc
 xb_calibrating  calibrating_d  0 0 vdd_bench vdd_bench calibrating  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Step control
-* ----------------------------------------------------------------------------
-* Trains of breakpoints hold the step near 5 ps while the ring can run, and the
-* step is free to grow elsewhere. Each train starts before the Start edge and
-* ends after the freeze.
-vstep_n0  step_n0  0 pulse(0 1 211n 4p 4p 1p 10p 800)
-vstep_n50 step_n50 0 pulse(0 1 486n 4p 4p 1p 10p 5500)
-vstep_r10 step_r10 0 pulse(0 1 {t_start1-1n} 4p 4p 1p 10p 1300)
-vstep_r20 step_r20 0 pulse(0 1 {t_start2-1n} 4p 4p 1p 10p 2300)
-rstep_n0  step_n0  0 1meg
-rstep_n50 step_n50 0 1meg
-rstep_r10 step_r10 0 1meg
-rstep_r20 step_r20 0 1meg
-
-* ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .save v(start) v(stop) v(reference) v(precharge) v(arm) v(static) v(hold) v(start_window)
 + v(stop_window) v(calibrating) v(started) v(stopped) v(divided) v(q0) v(q1) v(q2) v(q_half)
 + v(phase0) v(phase7) v(phase15) v(xcore.xring.p0) v(xcore.xring.p8) v(xcore.xring.p15)
-+ v(xcore.enable_bus) v(xcore.start_pulse) v(ready) v(valid) v(calibrated) i(vcore)
++ v(xcore.enable_bus) v(xcore.start_pulse) v(ready) v(valid) v(calibrated) v(vdd_core) i(vcore)
+* The step follows the truncation error at trtol = 1 (which ngspice also sets
+* for XSPICE devices) while the ring runs; the largest step is the logic's
+* output delay. Against runs with the step held under 5 ps while the ring
+* ran, the raw codes move by two at most and N50 by 0.4% over the five
+* corners (SNIPT design notes, "Benches too slow for the stock ngspice").
+.options trtol=1 klu
 .tran 100p {t_end} 0 200p
 
-.control
-run
-.endc
+* Late edges of the first reading: the phase each edge falls in, and the
+* captures just before Precharge (snipt.whole counts the misplaced and the lost)
+.meas tran late_static_arm     find v(arm)     at={t_static}
+.meas tran late_static_static  find v(static)  at={t_static}
+.meas tran late_static_hold    find v(hold)    at={t_static+7n}
+.meas tran late_read_hold      find v(hold)    at={t_read}
+.meas tran late_read_precharge find v(precharge) at={t_read+7n+edge}
+.meas tran late_started        find v(started) at=960n
+.meas tran late_vdd            find v(vdd_core) at=960n
+.meas tran late_stopped        find v(stopped) at=960n
 .end

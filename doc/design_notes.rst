@@ -21,7 +21,7 @@ load alone.
 The output inverters were raised to 2.0/1.0 um, the precharge devices to
 2.0/1.3 um and the enable gating pairs to 2.0 and 1.3 um. The evaluation
 devices were raised by 10% to hold tp near 55 ps. With the later readout gate
-(note 4) the CI sign-off run gives 4.1 tp at tt and 3.9 tp at ff.
+("The tap did not reach the divider at ss") the CI sign-off run gives 4.1 tp at tt and 3.9 tp at ff.
 
 2. Element 0 did not start at ss
 ================================
@@ -92,8 +92,9 @@ than the largest analog step of the bench, so no step is ever cut back.
 
 A 2 ps maximum step over the 10 us Arm of the ring bench would have taken
 hours. The step is now free outside Run, and a train of breakpoints holds it
-near 5 ps while the ring runs. The 12 ns ring bench now takes 1.3 CPU
-minutes at tt (``signoff sim signoff/snipt.toml ring --corner tt``).
+near 5 ps while the ring runs. The 12 ns ring bench then took 1.3 CPU
+minutes at tt (``signoff sim signoff/snipt.toml ring --corner tt``). The
+train was later replaced ("Benches too slow for the stock ngspice").
 
 9. Start-up skew of the first revolution
 ========================================
@@ -109,3 +110,39 @@ bench now gives a first-revolution mismatch of 12% (tt), 13% (ss), 15% (ff),
 23% (sf) and 48% (fs), and an overall mismatch of 1.9% at sf and 3.6% at fs.
 Readings shorter than one revolution still carry the fs figure into their
 INL. It is left for the corner and mismatch work.
+
+10. Benches too slow for the stock ngspice
+==========================================
+
+CI runs the stock build of ngspice 45, and this machine's sessions run a
+faster build of the same version. On the stock build, with both processes
+of a two-core CI machine busy, the whole bench took 2671 s at tt and 2523 s at
+ss, against its 45-minute time-out and 325 s on the session build. CI on
+that design failed after 3345 s. Three things made the benches slow:
+
+- The trains of breakpoints that held the step near 5 ps while the ring ran
+  also cut the step after every breakpoint: the whole bench took 212,045
+  time points and the ring bench 48,653.
+- The sparse solver (SPARSE 1.3) was in use; KLU is faster on both builds.
+- The ring bench's largest step of 1 ns made 10,000 points of its 10 us Arm.
+
+The trains are gone. The step now follows the truncation error at trtol = 1
+(ngspice sets that value for XSPICE devices in the whole bench anyway), both
+benches use KLU, and the ring bench's largest step is 10 ns. The noise bench
+keeps the sparse solver, which its .noise analysis needs.
+
+Without the trains and at the default trtol of 7, the ring bench's
+spacing_mismatch at tt read 9.5% against 1.0%, so trtol = 1 is needed, not
+just convenient. Against the runs with the trains (CI sign-off run on the
+earlier design, same circuit), ``signoff sim`` at all five corners on the
+session build gives:
+
+- ring bench: lsb_ps 0.2 to 0.4% higher, selfcharge_slack_ps within 0.5 ps,
+  spacing_mismatch_pct within 0.3 points, power_mw within 0.3%;
+- whole bench: raw codes within two, N50 within 0.4%, interval_error_lsb
+  0 to 0.79 LSB against 0.20 to 0.41 LSB.
+
+At tt the whole bench now takes 271 s on the stock build and 48 s on the
+session build (21,070 points), and the ring bench 131 s and 23 s (12,819
+points).
+

@@ -79,12 +79,13 @@ stands in ``signoff/pending``).
    * - R9
      - The whole bench needed 1.5 us, not 600 ns.
      - Minor
-     - Small step only while the ring runs; corners of the whole bench start
-       first.
+     - Small step only while the ring runs, set by the truncation error at
+       trtol = 1 rather than by a maximum step (SNIPT design notes, "Benches
+       too slow for the stock ngspice").
      - The whole bench runs 2.35 us, because the second pin reading waits
-       until the first is scaled. It takes 5.2 CPU minutes at tt
-       (``signoff sim signoff/snipt.toml whole --corner tt``), and the whole
-       CI sign-off run about 10 minutes on 8 cores.
+       until the first is scaled. At tt it takes 271 s on the stock ngspice
+       that CI runs and 48 s on this machine's session build
+       (``signoff sim signoff/snipt.toml whole --corner tt``).
    * - R10
      - Model delays taken from the ring reproduce its LSB by construction.
      - Minor
@@ -100,3 +101,45 @@ stands in ``signoff/pending``).
      - Minor
      - The Start flip-flop takes arm as data, so such a Start is missed.
      - Logic bench case of a Start just before Arm: pending.
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised two more cases,
+again without simulation. Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A second Start edge in Static, after arm has fallen and before hold
+       rises, clocks arm = 0 into the Start flip-flop; started falls, the
+       divider clears and the reading is short by several revolutions with
+       no flag.
+     - Serious
+     - Both capture flip-flops take arm OR their own output as data, so only
+       Precharge clears them (SNIPT design notes, "A late edge cleared a
+       capture").
+     - Input buffer block bench (edges after arm falls, captures still high
+       at tt). Whole bench at every corner: a second Start and Stop edge in
+       Static and again in Read, rows late_edges (captures lost) and
+       late_edge_phases (each edge in the phase it aims at), with the first
+       reading inside interval_error. Logic bench cases: pending.
+   * - S2
+     - The power row leaves out the reference-clock logic (sequencer,
+       decoder, scaler, serial divider), which runs while measuring, so a
+       ring at 7.8 mW would pass while SNIPT draws more than 8 mW.
+     - Serious
+     - Budget line for the logic and the counter; their routed power during
+       Run at typical is to be added to the ring bench figure.
+     - Pending (logic_power) until the flow exists. A synthesised, unrouted
+       netlist of the logic at tt draws 0.95 to 1.24 mW in OpenSTA
+       (report_power, 40 MHz reference, 70 MHz counter clock, 0.1 to 0.2
+       activity), so the ring's 6.14 mW (ring bench, tt, schematic) becomes
+       about 7.1 to 7.4 mW.

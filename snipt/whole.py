@@ -19,6 +19,20 @@ FORMS = {
 }
 
 
+# Late Start and Stop edges of the first reading: the level each probe must
+# have for the edges to fall in Static and in Read, and the captures that must
+# still be high just before Precharge.
+LATE_PHASES = {
+    "late_static_arm": False,
+    "late_static_static": True,
+    "late_static_hold": False,
+    "late_read_hold": True,
+    "late_read_precharge": False,
+}
+LATE_CAPTURES = ("late_started", "late_stopped")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 class LogError(ValueError):
     pass
 
@@ -70,10 +84,37 @@ def figures(found):
     }
 
 
+def measures(text, names):
+    """{name: value} of ngspice's 'name = value' lines. A missing or failed measure is an
+    error, and so is a name printed twice, which means that the analysis ran twice."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if len(values) != 1:
+            raise LogError(f"{len(values)} {name} lines, one is needed")
+        if not re.fullmatch(NUMBER, values[0]):
+            raise LogError(f"{name} = {values[0]} is not a number")
+        found[name] = float(values[0])
+    return found
+
+
+def late_edges(text, vdd):
+    """Late edges that missed their phase, and captures lost to them."""
+    if not vdd > 0:
+        raise LogError(f"supply {vdd} V is not positive")
+    probes = measures(text, (*LATE_PHASES, *LATE_CAPTURES))
+    misplaced = sum((probes[name] > vdd / 2) != high for name, high in LATE_PHASES.items())
+    lost = sum(probes[name] < vdd / 2 for name in LATE_CAPTURES)
+    return {"late_edges_misplaced": misplaced, "late_captures_lost": lost}
+
+
 def from_file(path):
     if not path.is_file():
         raise LogError(f"{path}: no such file")
-    return figures(events(path.read_text(errors="replace")))
+    text = path.read_text(errors="replace")
+    result = figures(events(text))
+    result.update(late_edges(text, measures(text, ("late_vdd",))["late_vdd"]))
+    return result
 
 
 def main(argv):

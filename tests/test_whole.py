@@ -17,6 +17,15 @@ def log(*lines):
     return "\n".join(("Circuit: SNIPT whole", "noise from ngspice") + lines) + "\n"
 
 
+def late(**levels):
+    """ngspice measure lines of the late-edge probes, every one in place unless given."""
+    values = {"late_static_arm": 0.001, "late_static_static": 1.799, "late_static_hold": 0.0,
+              "late_read_hold": 1.8, "late_read_precharge": 0.002, "late_started": 1.8,
+              "late_stopped": 1.79, "late_vdd": 1.8, **levels}
+    return [f"{name:<20}=  {value}" if isinstance(value, str) else f"{name:<20}=  {value:.6e}"
+            for name, value in values.items()]
+
+
 def test_error_and_offset():
     result = whole.figures(whole.events(log(CALIBRATED, reading(10110), reading(20275))))
     lsb = 225280 / 4096
@@ -74,8 +83,63 @@ def test_main_fails_on_missing_file(tmp_path, capsys):
 
 def test_main_prints_figures(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log(CALIBRATED, reading(10110), reading(20110)))
+    path.write_text(log(CALIBRATED, reading(10110), reading(20110), *late(late_stopped=0.1)))
     assert whole.main(["whole", str(path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["interval_error_lsb"]) == 0
     assert float(lines["offset_ps"]) == 110
+    assert float(lines["late_captures_lost"]) == 1
+    assert float(lines["late_edges_misplaced"]) == 0
+
+
+def test_main_fails_without_late_probes(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log(CALIBRATED, reading(10110), reading(20110)))
+    assert whole.main(["whole", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_late_edges_in_place_lose_nothing():
+    assert whole.late_edges(log(*late()), 1.8) == {"late_edges_misplaced": 0, "late_captures_lost": 0}
+
+
+@pytest.mark.parametrize("levels, misplaced, lost", [
+    ({"late_started": 0.2}, 0, 1),
+    ({"late_stopped": 0.2}, 0, 1),
+    ({"late_started": 0.0, "late_stopped": 0.89}, 0, 2),
+    ({"late_static_arm": 1.8}, 1, 0),
+    ({"late_static_static": 0.0}, 1, 0),
+    ({"late_static_hold": 1.8}, 1, 0),
+    ({"late_read_hold": 0.0}, 1, 0),
+    ({"late_read_precharge": 1.8, "late_read_hold": 0.0, "late_started": 0.0}, 2, 1),
+])
+def test_late_edges_count_each_miss(levels, misplaced, lost):
+    result = whole.late_edges(log(*late(**levels)), 1.8)
+    assert result == {"late_edges_misplaced": misplaced, "late_captures_lost": lost}
+
+
+def test_late_edges_judge_against_the_corner_supply():
+    # 0.85 V is high at 1.62 V (threshold 0.81 V) and low at 1.8 V (threshold 0.9 V)
+    assert whole.late_edges(log(*late(late_started=0.85)), 1.62)["late_captures_lost"] == 0
+    assert whole.late_edges(log(*late(late_started=0.85)), 1.8)["late_captures_lost"] == 1
+
+
+def test_a_probe_printed_twice_fails():
+    # A second analysis (ngspice running the deck again) prints every probe twice
+    with pytest.raises(whole.LogError):
+        whole.late_edges(log(*late(), *late()), 1.8)
+
+
+@pytest.mark.parametrize("text", [
+    log(*late()[1:]),
+    log(*late(late_stopped="failed")),
+    log(*late(late_read_hold="1.8e+00,")),
+])
+def test_late_edges_fail_on_missing_or_failed_probes(text):
+    with pytest.raises(whole.LogError):
+        whole.late_edges(text, 1.8)
+
+
+def test_late_edges_fail_without_a_supply():
+    with pytest.raises(whole.LogError):
+        whole.late_edges(log(*late()), 0.0)
