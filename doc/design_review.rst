@@ -126,8 +126,9 @@ again without simulation. Both held for the plan as written.
      - Both capture flip-flops take arm OR their own output as data, so only
        Precharge clears them (SNIPT design notes, "A late edge cleared a
        capture").
-     - Input buffer block bench (edges after arm falls, captures still high
-       at tt). Whole bench at every corner: a second Start and Stop edge in
+     - Input buffer block bench (edges after arm falls; both captures still
+       high at all five corners in ``make blocks`` on the session build).
+       Whole bench at every corner: a second Start and Stop edge in
        Static and again in Read, rows late_edges (captures lost) and
        late_edge_phases (each edge in the phase it aims at), with the first
        reading inside interval_error. Logic bench cases: pending.

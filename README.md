@@ -24,22 +24,28 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-The figures below come from one `signoff run signoff/snipt.toml` of CI on a clean clone, and every one is simulated on the schematic: no block is drawn yet, so nothing is extracted. The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
+The figures below come from one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs, and every one is simulated on the schematic: no block is drawn yet, so nothing is extracted. The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| function_typical, calibrated 20 ns minus 10 ns error | at most 3 | 0.20 | | | | | LSB | whole |
-| interval_error, the same at every corner | at most 3 | 0.20 | 0.40 | 0.41 | 0.40 | 0.20 | LSB | whole |
-| offset, Start/Stop offset after calibration | reported | 11 | 55 | 16 | 35 | -11 | ps | whole |
-| lsb_mean, mean LSB before calibration | 30 to 200 | 56.3 | 93.1 | 41.7 | 59.4 | 54.5 | ps | ring |
-| lsb_fine, mean LSB at typical (stretch) | at most 60 | 56.3 | | | | | ps | ring |
+| function_typical, calibrated 20 ns minus 10 ns error | at most 3 | 0.00 | | | | | LSB | whole |
+| interval_error, the same at every corner | at most 3 | 0.00 | 0.79 | 0.19 | 0.00 | 0.40 | LSB | whole |
+| offset, Start/Stop offset after calibration | reported | -1 | -19 | 8 | -1 | -33 | ps | whole |
+| lsb_mean, mean LSB before calibration | 30 to 200 | 56.5 | 93.3 | 41.9 | 59.5 | 54.7 | ps | ring |
+| lsb_fine, mean LSB at typical (stretch) | at most 60 | 56.5 | | | | | ps | ring |
 | startup_faults, over three revolutions after a 10 us Arm | 0 | 0 | 0 | 0 | 0 | 0 | faults | ring |
-| selfcharge_slack, least enable lead | at least 0 | 230 | 420 | 162 | 250 | 218 | ps | ring |
-| spacing_mismatch, adjacent elements | at most 20 | | | | 1.9 | 3.6 | % | ring |
-| power, core supply while measuring | at most 8 | 6.14 | | | | | mW | ring |
+| selfcharge_slack, least enable lead | at least 0 | 231 | 421 | 161 | 250 | 218 | ps | ring |
+| spacing_mismatch, adjacent elements | at most 20 | | | | 1.9 | 3.3 | % | ring |
+| power, core supply while measuring (ring bench alone, see below) | at most 8 | 6.13 | | | | | mW | ring |
 | single_shot, 20 ns reading, estimate from .noise | reported | 0.97 | 1.05 | 0.91 | 0.96 | 0.98 | ps rms | noise |
+| late_edges, captures lost to Start and Stop edges in Static and Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | captures | whole |
+| late_edge_phases, late edges that missed Static or Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | edges | whole |
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). The planted fault (feedback bus from element i+6) is caught by startup_faults in the same run. `doc/design_notes.rst` records the design failures met while the circuit was built, and `doc/design_review.rst` holds the review of the plan.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). The planted fault (feedback bus from element i+6) is caught by startup_faults in the same run.
+
+The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A synthesised, unrouted netlist of `rtl/` on the kit's standard cells draws 0.95 to 1.24 mW at tt in OpenSTA (activity 0.1 to 0.2, not simulated), so SNIPT likely draws 7.1 to 7.4 mW; the row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
+
+The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold both reviews of the plan.
 
 ## Use
 
@@ -52,7 +58,7 @@ make sim     # whole circuit at tt: calibration, then a 10 ns and a 20 ns readin
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`.ci/run` installs what is missing and runs `make test` on a clean clone.
+`.ci/run` installs what is missing and runs `make test` on a clean clone. With the stock ngspice 45 on two cores it took 26 minutes, of which the benches took 20 minutes and the planted fault's five ring runs 6 minutes; the whole bench takes about 5 minutes a corner and the ring bench about 2.
 
 ## Layout of the repository
 
