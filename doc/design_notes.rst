@@ -106,8 +106,9 @@ n and p chains into step, so the first revolution alone had a spacing
 mismatch of 151% at sf and 94% at fs, while the steady ring was uniform to
 0.1 ps. The n start device is now 0.6 um and the p start device 2.5 um (the
 dummies follow), which brings the two halves within 18 ps at tt. The ring
-bench now gives a first-revolution mismatch of 12% (tt), 13% (ss), 15% (ff),
-23% (sf) and 48% (fs), and an overall mismatch of 1.9% at sf and 3.6% at fs.
+bench in the CI sign-off run (schematic) now gives a first-revolution
+mismatch of 14% (tt), 13% (ss), 16% (ff), 23% (sf) and 48% (fs), and an
+overall mismatch of 1.9% at sf and 3.3% at fs.
 Readings shorter than one revolution still carry the fs figure into their
 INL. It is left for the corner and mismatch work.
 
@@ -115,10 +116,13 @@ INL. It is left for the corner and mismatch work.
 ==========================================
 
 CI runs the stock build of ngspice 45, and this machine's sessions run a
-faster build of the same version. On the stock build, with both processes
-of a two-core CI machine busy, the whole bench took 2671 s at tt and 2523 s at
-ss, against its 45-minute time-out and 325 s on the session build. CI on
-that design failed after 3345 s. Three things made the benches slow:
+faster build of the same version. A clean-clone ``.ci/run`` on the stock
+build, held to two cores of this machine as CI has them, ran the whole bench
+for 2671 s at tt and 2523 s at ss, against its 45-minute time-out and 325 s
+on the session build. CI on that design failed after 3345 s. The part of its
+output on record ends at make's error and names no check, so a whole-bench
+run at or over its time-out is the likely cause, not a shown one. Three
+things made the benches slow:
 
 - The trains of breakpoints that held the step near 5 ps while the ring ran
   also cut the step after every breakpoint: the whole bench took 212,045
@@ -133,16 +137,17 @@ keeps the sparse solver, which its .noise analysis needs.
 
 Without the trains and at the default trtol of 7, the ring bench's
 spacing_mismatch at tt read 9.5% against 1.0%, so trtol = 1 is needed, not
-just convenient. Against the runs with the trains (CI sign-off run on the
-earlier design, same circuit), ``signoff sim`` at all five corners on the
-session build gives:
+just convenient. Against the runs with the trains (CI sign-off run of the
+same circuit before this change), ``signoff sim`` of the schematic at all
+five corners on the session build gives:
 
 - ring bench: lsb_ps 0.2 to 0.4% higher, selfcharge_slack_ps within 0.5 ps,
   spacing_mismatch_pct within 0.3 points, power_mw within 0.3%;
 - whole bench: raw codes within two, N50 within 0.4%, interval_error_lsb
   0 to 0.79 LSB against 0.20 to 0.41 LSB.
 
-At tt the whole bench now takes 271 s on the stock build and 48 s on the
-session build (21,070 points), and the ring bench 131 s and 23 s (12,819
-points).
+At tt (``signoff sim``, one run on one core each) the whole bench now takes
+271 s on the stock build and 48 s on the session build (21,070 points), and
+the ring bench 131 s and 23 s (12,819 points). The figures of the CI
+sign-off run on the stock build equal those of the session build.
 

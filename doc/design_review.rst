@@ -142,5 +142,6 @@ again without simulation. Both held for the plan as written.
      - Pending (logic_power) until the flow exists. A synthesised, unrouted
        netlist of the logic at tt draws 0.95 to 1.24 mW in OpenSTA
        (report_power, 40 MHz reference, 70 MHz counter clock, 0.1 to 0.2
-       activity), so the ring's 6.14 mW (ring bench, tt, schematic) becomes
+       activity), so the ring's 6.13 mW (ring bench, tt, schematic, CI sign-off
+       run) becomes
        about 7.1 to 7.4 mW.
