@@ -139,9 +139,9 @@ again without simulation. Both held for the plan as written.
      - Serious
      - Budget line for the logic and the counter; their routed power during
        Run at typical is to be added to the ring bench figure.
-     - Pending (logic_power) until the flow exists. A synthesised, unrouted
-       netlist of the logic at tt draws 0.95 to 1.24 mW in OpenSTA
-       (report_power, 40 MHz reference, 70 MHz counter clock, 0.1 to 0.2
-       activity), so the ring's 6.13 mW (ring bench, tt, schematic, CI sign-off
-       run) becomes
-       about 7.1 to 7.4 mW.
+     - Pending (logic_power) until the flow exists. A Yosys netlist of the
+       logic on the kit's cells, unrouted, draws 1.40 to 1.63 mW at tt in
+       OpenSTA (report_power, 40 MHz reference, 138 MHz counter clock, 0.1
+       to 0.2 activity; an estimate), so the ring's 6.13 mW (ring bench, tt,
+       schematic, CI sign-off run) becomes about 7.5 to 7.8 mW, close to the
+       8 mW limit.

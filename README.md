@@ -43,7 +43,7 @@ The figures below come from one `signoff run signoff/snipt.toml` of `.ci/run` on
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). The planted fault (feedback bus from element i+6) is caught by startup_faults in the same run.
 
-The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A synthesised, unrouted netlist of `rtl/` on the kit's standard cells draws 0.95 to 1.24 mW at tt in OpenSTA (activity 0.1 to 0.2, not simulated), so SNIPT likely draws 7.1 to 7.4 mW; the row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
+The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A netlist of `rtl/` synthesised by Yosys on the kit's standard cells, unrouted, draws 1.40 to 1.63 mW at tt in OpenSTA's report_power (40 MHz reference, 138 MHz counter clock, activity 0.1 to 0.2; an estimate, not simulated), so SNIPT likely draws 7.5 to 7.8 mW, close to the 8 mW limit. The row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
 
 The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold both reviews of the plan.
 
