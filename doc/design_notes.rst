@@ -21,7 +21,8 @@ load alone.
 The output inverters were raised to 2.0/1.0 um, the precharge devices to
 2.0/1.3 um and the enable gating pairs to 2.0 and 1.3 um. The evaluation
 devices were raised by 10% to hold tp near 55 ps. With the later readout gate
-("The tap did not reach the divider at ss") the CI sign-off run gives 4.1 tp at tt and 3.9 tp at ff.
+("The tap did not reach the divider at ss") the ring bench in the CI sign-off
+run gives 4.1 tp at tt and 3.9 tp at ff.
 
 2. Element 0 did not start at ss
 ================================
@@ -29,9 +30,10 @@ devices were raised by 10% to hold tp near 55 ps. With the later readout gate
 With start devices of 0.42/0.84 um the ring bench at ss counted 48 faults:
 no element fired after Start. The p-half start PMOS, in series with the head
 device, could not lift out_p of element 0 past the keeper at 1.62 V and
--40 C, and out_p stalled near 0.6 V. The start devices of element 0 are now
-half the input devices (0.84/1.65 um), and the dummies of the other elements
-follow them so that every element carries the same load.
+-40 C, and out_p stalled near 0.6 V. The start devices of element 0 were then
+made half the input devices (0.84/1.65 um), and the dummies of the other
+elements follow them so that every element carries the same load. They are
+now 0.6/2.5 um ("Start-up skew of the first revolution").
 
 3. A late edge cleared a capture
 ================================
@@ -40,8 +42,11 @@ The Start and Stop flip-flops took arm as data. An edge that came after arm
 fell (the next shot during Static or Read) clocked a zero in, cleared
 `started`, and with it cleared the divider before hold had latched its bits.
 The data input is now arm OR Q, so only Precharge clears a capture. The input
-buffer block bench drives both pins after arm falls and checks that started
-and stopped stay high.
+buffer block bench drives both pins after arm falls, and started and stopped
+stay high at all five corners (``make blocks``). The whole bench puts a second
+Start and Stop edge in Static and again in Read of its first reading; the
+project rows late_edges and late_edge_phases hold it at every corner, and the
+CI sign-off run loses no capture.
 
 4. The tap did not reach the divider at ss
 ==========================================
@@ -52,7 +57,8 @@ gate, a minimum NAND, drives the tap wire, the divider input and the logic's
 buffer, and at ss its output rose to only 1.07 V of 1.62 V within the tap's
 high time, so the divider never counted. Every readout gate is now 1.26 um
 (the same in every element, so the loads stay equal), the tap swings to the
-rail, and the divider counts every element-15 firing at ss, sf and tt.
+rail, and the divider counts every element-15 firing at all five corners
+(tspc_div8 block bench, ``make blocks``).
 
 5. Slow first revolution taken for a fault
 ==========================================
@@ -74,9 +80,9 @@ fault. At ss the broken ring was also too slow for three revolutions to fit
 before Stop, which again stopped the measurement. The run now lasts 12 ns,
 three and a half revolutions at the largest LSB of the specification (200 ps),
 and a ring slower than that owes the firings the bench cannot see, which count
-as missed. With the fault patch applied to the final design, the ring bench
-gives 45 faults and a slack of -1.0 tp at tt, 46 and -0.8 tp at ss, and 46
-and -1.0 tp at ff.
+as missed. With the fault patch applied, the ring bench in the CI sign-off
+run gives 44 faults and a slack of -0.99 tp at tt, 45 and -0.82 tp at ss, 46
+and -1.03 tp at ff, 41 and -0.96 tp at sf, and 47 and -1.01 tp at fs.
 
 7. Time reversal in the logic co-simulation
 ===========================================
@@ -134,6 +140,14 @@ The trains are gone. The step now follows the truncation error at trtol = 1
 (ngspice sets that value for XSPICE devices in the whole bench anyway), both
 benches use KLU, and the ring bench's largest step is 10 ns. The noise bench
 keeps the sparse solver, which its .noise analysis needs.
+
+Two faults of the whole bench met on the way: a measure of v(vdd_core), a
+node the deck did not save, failed; and with .meas lines in the deck, its
+.control block made ngspice run the analysis a second time, with the
+co-simulation already ended, so every probe was printed twice, the second
+time with the logic dead. The node is saved, the .control block is gone (the
+deck runs its .tran in batch), and the post script now fails on a probe
+printed more than once.
 
 Without the trains and at the default trtol of 7, the ring bench's
 spacing_mismatch at tt read 9.5% against 1.0%, so trtol = 1 is needed, not

@@ -1,6 +1,6 @@
 # SNIPT
 
-SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56 ps at the typical corner in the ring bench, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
+SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56.5 ps at the typical corner in the ring bench of the CI sign-off run, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
 
 The technique follows N. Petra et al., "NORA based TDC in 90 nm CMOS", Microelectronics Journal, 2013 (Section 3).
 
