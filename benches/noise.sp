@@ -22,7 +22,7 @@ iprobe     0           out_n dc 0 ac 1
 vhold      hold        0 {vdd/2}
 rhold      hold        out_n {r_hold}
 vlow       low         0 0
-xnoisy vdd in_p out_n out_p outb_n outb_p phase low low vdd
+xnoisy vdd in_p out_n out_p outb_n outb_p phase low low vdd noisy_en_n noisy_en_p
 + low vdd vdd low vdd 0 nora_element
 xnoisy_latch out_n out_p low vdd vdd 0 sync_latch
 
@@ -38,10 +38,10 @@ iprobe_ref 0 reference dc 0 ac 1
 vfb_n      fb_n        0 pwl(0 {vdd} 300p {vdd} 350p 0)
 vfb_p      fb_p        0 pwl(0 0 300p 0 350p {vdd})
 vedge      edge_p      0 pwl(0 0 600p 0 650p {vdd})
-xfired vdd edge_p fired_n fired_p firedb_n firedb_p fired_phase low fb_n fb_p
+xfired vdd edge_p fired_n fired_p firedb_n firedb_p fired_phase low fb_n fb_p fired_en_n fired_en_p
 + low vdd vdd low vdd 0 nora_element
 xfired_latch fired_n fired_p low vdd vdd 0 sync_latch
-xnext fired_n fired_p next_n next_p nextb_n nextb_p next_phase low low vdd
+xnext fired_n fired_p next_n next_p nextb_n nextb_p next_phase low low vdd next_en_n next_en_p
 + low vdd vdd low vdd 0 nora_element
 cw_n  fired_n  0 2f
 cw_p  fired_p  0 2f

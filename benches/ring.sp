@@ -98,14 +98,14 @@ xl_phase15 phase15 0 0 vdd_bench vdd_bench phase15_l sky130_fd_sc_hd__buf_2
 + v(xcore.xring.n4) v(xcore.xring.n5) v(xcore.xring.n6) v(xcore.xring.n7)
 + v(xcore.xring.n8) v(xcore.xring.n9) v(xcore.xring.n10) v(xcore.xring.n11)
 + v(xcore.xring.n12) v(xcore.xring.n13) v(xcore.xring.n14) v(xcore.xring.n15)
-+ v(xcore.xring.xe0.en_n) v(xcore.xring.xe1.en_n) v(xcore.xring.xe2.en_n) v(xcore.xring.xe3.en_n)
-+ v(xcore.xring.xe4.en_n) v(xcore.xring.xe5.en_n) v(xcore.xring.xe6.en_n) v(xcore.xring.xe7.en_n)
-+ v(xcore.xring.xe8.en_n) v(xcore.xring.xe9.en_n) v(xcore.xring.xe10.en_n) v(xcore.xring.xe11.en_n)
-+ v(xcore.xring.xe12.en_n) v(xcore.xring.xe13.en_n) v(xcore.xring.xe14.en_n) v(xcore.xring.xe15.en_n)
-+ v(xcore.xring.xe0.en_p) v(xcore.xring.xe1.en_p) v(xcore.xring.xe2.en_p) v(xcore.xring.xe3.en_p)
-+ v(xcore.xring.xe4.en_p) v(xcore.xring.xe5.en_p) v(xcore.xring.xe6.en_p) v(xcore.xring.xe7.en_p)
-+ v(xcore.xring.xe8.en_p) v(xcore.xring.xe9.en_p) v(xcore.xring.xe10.en_p) v(xcore.xring.xe11.en_p)
-+ v(xcore.xring.xe12.en_p) v(xcore.xring.xe13.en_p) v(xcore.xring.xe14.en_p) v(xcore.xring.xe15.en_p)
++ v(xcore.xring.en_n0) v(xcore.xring.en_n1) v(xcore.xring.en_n2) v(xcore.xring.en_n3)
++ v(xcore.xring.en_n4) v(xcore.xring.en_n5) v(xcore.xring.en_n6) v(xcore.xring.en_n7)
++ v(xcore.xring.en_n8) v(xcore.xring.en_n9) v(xcore.xring.en_n10) v(xcore.xring.en_n11)
++ v(xcore.xring.en_n12) v(xcore.xring.en_n13) v(xcore.xring.en_n14) v(xcore.xring.en_n15)
++ v(xcore.xring.en_p0) v(xcore.xring.en_p1) v(xcore.xring.en_p2) v(xcore.xring.en_p3)
++ v(xcore.xring.en_p4) v(xcore.xring.en_p5) v(xcore.xring.en_p6) v(xcore.xring.en_p7)
++ v(xcore.xring.en_p8) v(xcore.xring.en_p9) v(xcore.xring.en_p10) v(xcore.xring.en_p11)
++ v(xcore.xring.en_p12) v(xcore.xring.en_p13) v(xcore.xring.en_p14) v(xcore.xring.en_p15)
 + v(q0) v(q1) v(q2) v(q_half) v(divided) v(started) v(stopped)
 
 * The step follows the truncation error at trtol = 1, which keeps every edge
@@ -127,8 +127,8 @@ let index = 0
 while index < 16
   let p{$&index} = v(xcore.xring.p{$&index})
   let n{$&index} = v(xcore.xring.n{$&index})
-  let en_n{$&index} = v(xcore.xring.xe{$&index}.en_n)
-  let en_p{$&index} = v(xcore.xring.xe{$&index}.en_p)
+  let en_n{$&index} = v(xcore.xring.en_n{$&index})
+  let en_p{$&index} = v(xcore.xring.en_p{$&index})
   let index = index + 1
 end
 set wr_singlescale

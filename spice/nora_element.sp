@@ -2,7 +2,7 @@
 * nora_element.sp   Pseudo-differential NORA delay element
 * ============================================================================
 .subckt nora_element in_n in_p out_n out_p outb_n outb_p phase phase_enable
-+ fb_n fb_p precharge precharge_b enable enable_b vdd vss
++ fb_n fb_p en_n en_p precharge precharge_b enable enable_b vdd vss
 
 * n-NORA inverter
 xn_pre     out_n  pre_n  vdd    vdd         sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ precharge inside t_pre against the sync pull-down
