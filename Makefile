@@ -5,9 +5,10 @@ PYTHON  ?= python3
 BUILD   := build
 COSIM   := $(BUILD)/snipt_cosim.vvp
 RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
+BLOCK_BENCHES := ring_alone_tb input_buffer_tb tspc_div8_tb element_chain_tb initial_chain_tb latch_hold_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks test clean
+.PHONY: all sim blocks crossings mismatch test clean
 
 all: $(COSIM)
 
@@ -29,7 +30,43 @@ sim: $(COSIM)
 # Block benches at every corner, outside CI
 # ----------------------------------------------------------------------------
 blocks:
-	signoff sim signoff/snipt.toml bus_driver_tb input_buffer_tb tspc_div8_tb --corner tt,ss,ff,sf,fs
+	signoff sim signoff/snipt.toml $(BLOCK_BENCHES) --corner tt,ss,ff,sf,fs
+
+# ----------------------------------------------------------------------------
+# Crossings of the corners with the supply and temperature ranges, outside CI
+# ----------------------------------------------------------------------------
+# Each point is process/vdd/temp. The passive crossings (resistors and
+# capacitors at the other end from the corner's own) are corners of
+# benches/crossings.toml. A failed run is kept in the table; make still
+# returns an error after the table is written.
+CROSSINGS        := ss/1.62/85 ss/1.98/-40 ff/1.98/-40 ff/1.62/85 tt/1.8/-40 tt/1.8/85 \
+                    sf/1.8/-40 sf/1.8/85 fs/1.8/-40 fs/1.8/85
+PASSIVES         := ss_rc_low ff_rc_high
+CROSSING_BENCHES := $(BLOCK_BENCHES) ring whole
+
+crossings: $(COSIM)
+	mkdir -p $(BUILD)/crossings
+	status=0; \
+	for point in $(CROSSINGS); do \
+	  set -- $$(echo $$point | tr / ' '); \
+	  name=$$1_$$(echo $$2 | tr . v)V_$$(echo $$3 | tr - m)C; \
+	  signoff sim signoff/snipt.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.log 2>&1 || status=1; \
+	done; \
+	for corner in $(PASSIVES); do \
+	  signoff sim benches/crossings.toml ring ring_alone_tb --corner $$corner \
+	    --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m snipt.crossings $(BUILD)/crossings > doc/crossings.rst; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Whole circuit under mismatch at tt, outside CI
+# ----------------------------------------------------------------------------
+mismatch: $(COSIM)
+	mkdir -p $(BUILD)
+	signoff sim signoff/snipt.toml whole --corner tt --samples 5 --out $(BUILD)/mismatch \
+	  | tee $(BUILD)/mismatch.log
 
 # ----------------------------------------------------------------------------
 # Tests, sign-off and the open items

@@ -105,9 +105,12 @@ alogic [d_reference d_reset_n d_enable d_calibrate d_started d_stopped d_divided
 + d_phase7 d_phase6 d_phase5 d_phase4 d_phase3 d_phase2 d_phase1 d_phase0]
 + [d_precharge d_arm d_static d_hold d_start_window d_stop_window d_calibrating
 + d_ready d_valid d_calibrated d_overrange d_underrange] null logic
-* Outputs leave the logic 200 ps after its inputs, no less than the largest
-* time step, so ngspice never has to cut back a step that Icarus has already run.
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/snipt_cosim.vvp"] delay=200p
+* Outputs leave the logic 1 ns after its inputs, no less than the largest
+* time step, so ngspice never has to cut back a step that Icarus has already
+* run. Every logic output moves on a reference edge and is not needed for
+* 11.5 ns, and the 1 ns step cuts the idle time points of the 2.35 us run
+* by a factor of five.
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/snipt_cosim.vvp"] delay=1n
 
 * ----------------------------------------------------------------------------
 * Logic to core: bridges with 50 ps edges, then kit buffers
@@ -138,7 +141,7 @@ xb_calibrating  calibrating_d  0 0 vdd_bench vdd_bench calibrating  sky130_fd_sc
 * ran, the raw codes move by two at most and N50 by 0.4% over the five
 * corners (SNIPT design notes, "Benches too slow for the stock ngspice").
 .options trtol=1 klu
-.tran 100p {t_end} 0 200p
+.tran 100p {t_end} 0 1n
 
 * Late edges of the first reading: the phase each edge falls in, and the
 * captures just before Precharge (snipt.whole counts the misplaced and the lost)
