@@ -22,7 +22,9 @@ The output inverters were raised to 2.0/1.0 um, the precharge devices to
 2.0/1.3 um and the enable gating pairs to 2.0 and 1.3 um. The evaluation
 devices were raised by 10% to hold tp near 55 ps. With the later readout gate
 ("The tap did not reach the divider at ss") the ring bench in the CI sign-off
-run gives 4.1 tp at tt and 3.9 tp at ff.
+run gives 4.1 tp at tt and 3.9 tp at ff. The precharge devices, the enable
+gating, the inputs and the head and foot were resized later ("Spacing set by
+element mismatch", "Ring power against LSB").
 
 2. Element 0 did not start at ss
 ================================
@@ -32,8 +34,9 @@ no element fired after Start. The p-half start PMOS, in series with the head
 device, could not lift out_p of element 0 past the keeper at 1.62 V and
 -40 C, and out_p stalled near 0.6 V. The start devices of element 0 were then
 made half the input devices (0.84/1.65 um), and the dummies of the other
-elements follow them so that every element carries the same load. They are
-now 0.6/2.5 um ("Start-up skew of the first revolution").
+elements follow them so that every element carries the same load. They
+became 0.6/2.5 um ("Start-up skew of the first revolution"), and the n start
+device then 1.1/0.3 um ("Spacing set by element mismatch").
 
 3. A late edge cleared a capture
 ================================
@@ -110,11 +113,12 @@ to 99 ps (ss) ahead of its p-half. The element spacings then alternated (25 ps
 and 86 ps at tt) for about one revolution before the sync latches pulled the
 n and p chains into step, so the first revolution alone had a spacing
 mismatch of 151% at sf and 94% at fs, while the steady ring was uniform to
-0.1 ps. The n start device is now 0.6 um and the p start device 2.5 um (the
-dummies follow), which brings the two halves within 18 ps at tt. The ring
-bench in the CI sign-off run (schematic) now gives a first-revolution
+0.1 ps. The n start device was made 0.6 um and the p start device 2.5 um (the
+dummies follow), which brought the two halves within 18 ps at tt. The ring
+bench in the CI sign-off run (schematic) then gave a first-revolution
 mismatch of 14% (tt), 13% (ss), 16% (ff), 23% (sf) and 48% (fs), and an
-overall mismatch of 1.9% at sf and 3.3% at fs.
+overall mismatch of 1.9% at sf and 3.3% at fs. The n start device is now
+1.1/0.3 um ("Spacing set by element mismatch").
 Readings shorter than one revolution still carry the fs figure into their
 INL. It is left for the corner and mismatch work.
 
@@ -165,3 +169,331 @@ At tt (``signoff sim``, one run on one core each) the whole bench now takes
 the ring bench 131 s and 23 s (12,819 points). The figures of the CI
 sign-off run on the stock build equal those of the session build.
 
+
+11. Spacing set by element mismatch
+===================================
+
+Every row was met at the five corners, but under device mismatch the spacing
+row had little margin. The ring bench at tt with the kit's mismatch and fixed
+seeds 1 to 5 (``signoff sim signoff/snipt.toml ring --corner tt --samples 5``,
+schematic) gave an adjacent spacing mismatch of 17.6, 18.7, 14.2, 15.2 and
+12.7% against 20%, and the first revolution alone reached 16.7, 19.9, 11.6,
+24.8 and 38.6%. The LSB (56.2 to 56.9 ps), the slack (225 to 232 ps) and the
+faults (none) hardly moved, and without mismatch the spacing was 1.3%.
+
+The ring is two chains of half elements (p0, n1, p2 and so on, and n0, p1,
+n2), which only the sync latches join. A slow half delays its own chain
+against the other, and the latches pull the chains back into step over
+several elements, so one error leaves spacings that alternate long and short
+and decay by about 0.75 per element. The devices were ranked in a copy of
+the ring bench (tt, schematic, 30 ns Arm and 7 ns Run) in which one device
+of element 8 at a time had a DC source in series with its gate of three times
+its threshold sigma. The sigma follows the kit's matching constants
+(3.356 mV um for the NMOS with its short-channel factors, 5.856 mV um for the
+PMOS). A device's share is the sum of squares of the change it makes to
+every adjacent step, per sigma, over the sum for all 40 devices of the
+element and its latch. The devices above 1% were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Sigma of Vt (mV)
+     - Share (%)
+   * - xn_in
+     - 1.65/0.15
+     - 13.1
+     - 45.4
+   * - xp_in
+     - 3.3/0.15
+     - 8.3
+     - 39.3
+   * - xp_keep
+     - 0.42/0.5
+     - 16.1
+     - 3.1
+   * - xsync_n
+     - 0.42/0.15
+     - 55.4
+     - 3.0
+   * - xp_outn
+     - 1.0/0.15
+     - 20.4
+     - 2.3
+   * - xsync_p
+     - 0.42/0.15
+     - 23.3
+     - 2.1
+   * - xp_head
+     - 6.6/0.15
+     - 5.9
+     - 1.3
+
+The other 33 devices share 3.6%. Together they predict a sigma of 4.1 ps
+(7.2% of the LSB) for one adjacent step, which puts the largest of 16 steps
+near the 16% that the samples showed. The first revolution adds the start
+skew of element 0. In the same bench on intermediate sizes, a one-sigma
+offset (35 mV) on the 0.6/0.15 um n start device moved the first-revolution
+figure by 9 points.
+
+The inputs were given more area and the devices around them were resized to
+keep tp, t_pre and t_en:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Were (um)
+     - Are (um)
+     - Reason
+   * - xn_in, xp_in
+     - 1.65, 3.3
+     - 2.2, 4.4
+     - Sigma of Vt 10.4 and 7.2 mV (were 13.1 and 8.3)
+   * - xn_foot, xp_head
+     - 3.3, 6.6
+     - 2.2, 4.4
+     - Equal to the inputs ("Ring power against LSB")
+   * - xsync_n, xsync_p
+     - 0.42
+     - 0.64
+     - Holds the pull-in rate against the stronger inputs
+   * - xn_keep, xp_keep
+     - 0.42/0.5
+     - 0.42/1.0
+     - Sigma of the p keeper 9.6 mV (was 16.1), and a weaker fight with the
+       evaluation
+   * - xn_pre, xp_pre
+     - 2.0, 1.3
+     - 2.5, 1.6
+     - Precharge against the wider sync pair
+   * - xpre_n_n2, xpre_p_p2
+     - 0.65, 0.84
+     - 1.0, 1.4
+     - Shorter t_pre, so the slack stays above 4 tp
+   * - xn_start, xn_dummy
+     - 0.6/0.15
+     - 1.1/0.3
+     - Sigma of Vt 9.8 mV (was 35), with both halves of element 0 firing
+       together at tt
+
+On the final sizes the same bench predicts 2.7 ps (4.7% of the LSB) for one
+adjacent step from the seven devices of the table, against 4.0 ps (7.1%)
+before. The inputs still hold 90% of it and the sync pair 6%, and the chains
+pull in by about 0.72 per element. A sync pair of
+0.84 um pulls them in by 0.65 per element. On intermediate sizes with the
+earlier precharge gating it gave a spacing of 7.3 to 11.5% and a first
+revolution of 5.9 to 9.8% under the same five samples, at 59.2 ps and
+5.99 mW, and 0.64 um was kept for the LSB and the power.
+
+The ring bench at tt under the five samples (the command above, schematic)
+now gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Spacing (%)
+     - First revolution (%)
+     - LSB (ps)
+     - Slack (ps)
+     - Power (mW)
+   * - 1
+     - 11.0
+     - 12.9
+     - 58.8
+     - 247
+     - 5.94
+   * - 2
+     - 12.8
+     - 12.0
+     - 59.0
+     - 250
+     - 5.92
+   * - 3
+     - 9.6
+     - 12.3
+     - 58.4
+     - 247
+     - 5.99
+   * - 4
+     - 8.7
+     - 8.7
+     - 58.6
+     - 250
+     - 5.95
+   * - 5
+     - 8.1
+     - 8.1
+     - 58.5
+     - 248
+     - 5.98
+
+No sample has a fault. The project rows mismatch_faults, mismatch_slack and
+mismatch_spacing hold these five samples. At the five corners without
+mismatch (``signoff sim signoff/snipt.toml ring --corner tt,ss,ff,sf,fs
+--samples 0``, schematic) the ring bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB (ps)
+     - Faults
+     - Slack (ps)
+     - Slack (tp)
+     - Spacing (%)
+     - First revolution (%)
+     - Power (mW)
+   * - tt
+     - 58.7
+     - 0
+     - 251
+     - 4.27
+     - 0.8
+     - 8.5
+     - 5.95
+   * - ss
+     - 95.1
+     - 0
+     - 444
+     - 4.67
+     - 4.0
+     - 31.8
+     - 2.90
+   * - ff
+     - 42.8
+     - 0
+     - 168
+     - 3.93
+     - 0.8
+     - 8.5
+     - 10.28
+   * - sf
+     - 61.2
+     - 0
+     - 271
+     - 4.43
+     - 1.6
+     - 17.4
+     - 5.65
+   * - fs
+     - 57.3
+     - 0
+     - 236
+     - 4.12
+     - 1.0
+     - 13.5
+     - 6.14
+
+The first revolution improved at tt, ff, sf and fs (from 14, 16, 23 and 48%)
+but grew at ss (from 13%). The right start skew follows half the difference
+of the n and p half delays, which changes sign between the skewed corners. In
+the sensitivity bench an n start device of 0.9/0.3 um brought ss to 16% but
+raised tt to 27% and fs to 43%, so 1.1/0.3 um was kept. The whole bench
+(``signoff sim signoff/snipt.toml whole --corner tt,ss``, schematic) gives an
+interval error of 0.80 LSB at tt and 0.20 LSB at ss, and no late edge loses
+a capture.
+
+12. Ring power against LSB
+==========================
+
+The ring bench drew 6.13 mW at tt on the schematic (CI sign-off run), against
+7.0 mW for the extracted ring, which keeps the logic clocked during a reading
+under the 8 mW power row. Extraction adds wire to every net and the matching
+fix above adds gate area, so 0.87 mW of margin was too little.
+
+One element fires every LSB, so the ring's power is the energy of one firing
+over the LSB: 346 fJ at 56.5 ps in the first cut. Over 45 sizings tried in
+the sensitivity bench of "Spacing set by element mismatch" that energy stayed
+between 333 and 391 fJ while the LSB ranged from 44 to 76 ps. Every change
+that makes the ring faster therefore raises the power nearly in proportion,
+and at 350 fJ a firing the power meets 6.0 mW only at an LSB of 58 ps or
+more. The single changes from the first cut below show the trade (sensitivity
+bench, tt, schematic, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first cut
+     - LSB (ps)
+     - Power (mW)
+     - Energy a firing (fJ)
+     - Slack (tp)
+   * - None
+     - 56.5
+     - 6.13
+     - 346
+     - 4.09
+   * - Inputs doubled (3.3 and 6.6 um)
+     - 43.9
+     - 8.92
+     - 391
+     - 2.09
+   * - Head and foot halved to the inputs (1.65 and 3.3 um)
+     - 75.9
+     - 4.39
+     - 333
+     - 5.27
+   * - Output inverters 1.5/0.75 um
+     - 53.5
+     - 6.32
+     - 338
+     - 3.23
+   * - Sync pair 0.84 um
+     - 57.5
+     - 6.32
+     - 363
+     - 4.05
+   * - All final sizes
+     - 58.7
+     - 5.94
+     - 349
+     - 4.27
+
+The supply of element 8 was split by the PMOS that charges each net, with a
+zero-volt source in each source lead (same bench). Per firing, the first cut
+spent 37 fJ on en_p and 22 fJ on en_n, which drive only the head and the
+foot, against 64 fJ on out_n and 61 fJ on out_p. Head and foot twice the
+inputs buy little speed for that energy, and the output inverters, which were
+raised for the slack ("Self-charge slack of 1.8 tp"), are still needed for it:
+at 1.5/0.75 um t_pre + t_en grew by 32 ps.
+
+The head and foot are now equal to the inputs (2.2/4.4 um, were 3.3/6.6 um)
+and the enable gating that drives them is halved (series pairs of 1.0 and
+0.65 um, were 2.0 and 1.3 um). Halving the enable gating cost 7 ps of slack,
+which the wider precharge gating (xpre_n_n2, xpre_p_p2) won back. The output
+inverters stay at 2.0/1.0 um.
+Per firing, en_p now takes 23 fJ and en_n 14 fJ, and the 23 fJ saved pays for
+the wider inputs and sync pair (out_n 78 fJ, out_p 64 fJ). The ring bench at
+tt (schematic, the corner run of "Spacing set by element mismatch") draws
+5.95 mW at an LSB of 58.7 ps, which meets the 60 ps of lsb_fine on the
+schematic with 1.3 ps to spare.
+
+With the wire estimates of ring16.sp doubled on the link and feedback nets
+(2 to 4 fF on the 32 link nets and 5 to 10 fF on the 32 feedback nets,
+224 fF in all; the tt deck of the ring bench with only those capacitors
+changed, schematic) the ring bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - LSB (ps)
+     - Slack (tp)
+     - Power (mW)
+   * - Estimates of ring16.sp
+     - 58.7
+     - 4.27
+     - 5.95
+   * - Link and feedback doubled
+     - 65.1
+     - 4.05
+     - 6.10
+
+Added link and feedback wire costs 0.66 uW per fF, because the ring slows as
+its energy a firing grows. The 1.05 mW left under 7.0 mW covers about
+1.6 pF of it, so the extracted ring will meet the power budget. The LSB grows
+by 0.029 ps per fF and reaches 60 ps after about 45 fF, so lsb_fine is the
+row that extraction threatens, not the power.
