@@ -1,4 +1,4 @@
-SNIPT ring bench: start-up after a 10 us Arm, self-charging, LSB, spacing, power
+SNIPT ring bench: start-up after a 10 us Arm, self-charging, LSB, spacing, freeze margin, power
 * ============================================================================
 * ring.sp   Ring start-up, self-charging and power bench
 * ============================================================================
@@ -15,9 +15,17 @@ vbench vdd_bench 0 {vdd}
 * ----------------------------------------------------------------------------
 .param t_arm   = 5n
 .param t_start = 10.005u
+* Each edge of the 40 MHz reference costs about 14 time points, and over the
+* whole Arm they made nine tenths of the run. The reference therefore starts
+* 95 ns before Start, on the same phase to Start as a free-running one.
+.param t_ref   = {t_start - 95n}
 .param t_again = {t_start + 3n}
-* Run lasts 12 ns, three and a half revolutions at the largest LSB allowed (200 ps).
-.param t_stop  = {t_start + 12n}
+* The Stop path is 21 to 24 tp longer than the Start path, so the ring runs
+* at least 7.5 ns + 21 tp from its first firing to the freeze. For an LSB of
+* 110 ps, the slowest corner with room for extraction, that holds the five
+* whole revolutions that snipt.ring needs and the two LSB it leaves out before
+* the freeze. snipt.ring fails on a slower ring rather than measure fewer.
+.param t_stop  = {t_start + 7.5n}
 .param t_end   = {t_stop + 50n}
 .param edge    = 200p
 
@@ -30,7 +38,7 @@ vstart start_source 0 pwl(0 0 {t_start} 0 {t_start+edge} {vdd} {t_start+1.5n} {v
 rstart start_source start 50
 vstop  stop_source  0 pwl(0 0 {t_stop} 0 {t_stop+edge} {vdd})
 rstop  stop_source  stop 50
-vref   reference_source 0 pulse(0 {vdd} 10n {edge} {edge} {12.5n-edge} 25n)
+vref   reference_source 0 pulse(0 {vdd} {t_ref} {edge} {edge} {12.5n-edge} 25n)
 rref   reference_source reference 50
 
 * ----------------------------------------------------------------------------
@@ -106,7 +114,7 @@ xl_phase15 phase15 0 0 vdd_bench vdd_bench phase15_l sky130_fd_sc_hd__buf_2
 + v(xcore.xring.en_p4) v(xcore.xring.en_p5) v(xcore.xring.en_p6) v(xcore.xring.en_p7)
 + v(xcore.xring.en_p8) v(xcore.xring.en_p9) v(xcore.xring.en_p10) v(xcore.xring.en_p11)
 + v(xcore.xring.en_p12) v(xcore.xring.en_p13) v(xcore.xring.en_p14) v(xcore.xring.en_p15)
-+ v(q0) v(q1) v(q2) v(q_half) v(divided) v(started) v(stopped)
++ v(q0) v(q1) v(q2) v(q_half) v(divided) v(started) v(stopped) v(xcore.enable_bus)
 
 * The step follows the truncation error at trtol = 1, which keeps every edge
 * to about 1 ps while the ring runs and lets it grow to 10 ns in the Arm.
@@ -123,6 +131,7 @@ let start = v(start)
 let stop = v(stop)
 let vdd = v(vdd_core)
 let ivdd = -i(vcore)
+let enable = v(xcore.enable_bus)
 let index = 0
 while index < 16
   let p{$&index} = v(xcore.xring.p{$&index})
@@ -134,7 +143,7 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata ring.dat start stop vdd ivdd
+wrdata ring.dat start stop vdd ivdd enable
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 + en_n0 en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 en_n8 en_n9 en_n10 en_n11 en_n12 en_n13 en_n14 en_n15

@@ -77,12 +77,13 @@ running but slowly and partly out of order, and the measurement stopped with
 an error instead of counting faults. The LSB is now taken from every firing
 in time order, and a firing ahead of the element before it counts as a
 fault. At ss the broken ring was also too slow for three revolutions to fit
-before Stop, which again stopped the measurement. The run now lasts 12 ns,
+before Stop, which again stopped the measurement. The run then lasted 12 ns,
 three and a half revolutions at the largest LSB of the specification (200 ps),
 and a ring slower than that owes the firings the bench cannot see, which count
-as missed. With the fault patch applied, the ring bench in the CI sign-off
-run gives 44 faults and a slack of -0.99 tp at tt, 45 and -0.82 tp at ss, 46
-and -1.03 tp at ff, 41 and -0.96 tp at sf, and 47 and -1.01 tp at fs.
+as missed. The Run is now 7.5 ns ("Readings ended in the first revolution").
+With the fault patch applied, the ring bench in the CI sign-off run gives 44
+faults and a slack of -0.99 tp at tt, 45 and -0.82 tp at ss, 46 and -1.03 tp
+at ff, 41 and -0.96 tp at sf, and 47 and -1.01 tp at fs.
 
 7. Time reversal in the logic co-simulation
 ===========================================
@@ -115,8 +116,9 @@ dummies follow), which brings the two halves within 18 ps at tt. The ring
 bench in the CI sign-off run (schematic) now gives a first-revolution
 mismatch of 14% (tt), 13% (ss), 16% (ff), 23% (sf) and 48% (fs), and an
 overall mismatch of 1.9% at sf and 3.3% at fs.
-Readings shorter than one revolution still carry the fs figure into their
-INL. It is left for the corner and mismatch work.
+Readings shorter than one revolution still carried the fs figure into their
+INL until the freeze was moved past the first revolution ("Readings ended in
+the first revolution").
 
 10. Benches too slow for the stock ngspice
 ==========================================
@@ -165,3 +167,179 @@ At tt (``signoff sim``, one run on one core each) the whole bench now takes
 the ring bench 131 s and 23 s (12,819 points). The figures of the CI
 sign-off run on the stock build equal those of the session build.
 
+
+11. Readings ended in the first revolution
+==========================================
+
+The ring bench averaged each link over every revolution of its 12 ns Run, so
+spacing_mismatch read 1.9% at sf and 3.3% at fs in the CI sign-off run. Taken
+one revolution at a time, the first revolution after Start is far less even
+than the rest, and readings could end in it. The run-enable chain held the
+Stop path only 5.5 to 6 tp behind the Start path, so a zero interval froze the
+ring about 10 tp before element 0 fired a second time, and N0 and every
+reading shorter than about one revolution ended in the first revolution. The
+previous design in the ring bench, measured as described below (``signoff sim
+signoff/snipt.toml ring --corner C``, schematic), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start path (ps)
+     - Stop path (ps)
+     - freeze_margin (ps)
+     - freeze_margin (tp)
+     - First revolution mismatch (%)
+   * - tt
+     - 493
+     - 810
+     - -586
+     - -10.4
+     - 13.9
+   * - ss
+     - 743
+     - 1207
+     - -1031
+     - -11.1
+     - 12.5
+   * - ff
+     - 375
+     - 624
+     - -413
+     - -9.9
+     - 16.4
+   * - sf
+     - 505
+     - 814
+     - -636
+     - -10.7
+     - 22.7
+   * - fs
+     - 492
+     - 823
+     - -550
+     - -10.0
+     - 48.4
+
+Every later revolution in the same runs reads at most 1.6%. The cause is the
+start-up skew of element 0 ("Start-up skew of the first revolution"): its two
+halves fire apart, and the interleaved n and p chains take about a revolution
+to be pulled into step by the sync latches.
+
+The fix moves the freeze, not the skew. The run-enable chain of the input
+buffer has eleven more stacked stages of the kind it already had (thirteen in
+all, then one plain inverter), so it tracks tp. The Stop path is now 21 to 24
+tp longer than the Start path, and a zero interval ends 5.2 to 8.3 tp after
+the first revolution. N0 grows by about one revolution (22 to 26 codes in the
+whole bench), and calibration subtracts it from every reading as before. A
+mended skew would have to hold at every corner and under mismatch, where the
+first revolution reads 12.5 to 48.4% over the corners and 20.1 to 24.3% over
+three mismatch samples at tt. With the freeze moved, no reading depends on the
+first revolution.
+
+The ring bench measures both paths from its own waveforms: the Start path from
+the Start pin to element 0's first firing, and the Stop path from the Stop pin
+to the fall of the enable bus. A zero interval ends (Stop path - Start path)
+after element 0's first firing, and freeze_margin_ps is that point minus
+element 0's second firing. The project row freeze_margin holds it at 0 or more
+at every corner. spacing_mismatch_pct is now the worst adjacent pair of any
+whole revolution in which a reading can end, and first_revolution_mismatch_pct
+is the first revolution's own figure.
+
+The measurement ends two LSB before the freeze, which can slow the last
+firings. It needs the first revolution, the revolution that holds the earliest
+reading end, and three whole revolutions after that one, and it stops with an
+error when a ring without faults is too slow to give them. A ring that already
+shows faults is counted as before. The Run is 7.5 ns, which covers an LSB of
+110 ps. The 40 MHz reference had run through the whole 10 us Arm, and its
+edges made 11,600 of the bench's 12,800 time points at tt. It now starts 95 ns
+before Start, on the same phase, which leaves every figure as it was and cuts
+the bench at tt to 2,091 points (``signoff sim`` took 1.1 minutes against 5.8
+before, on a shared machine).
+
+After the change the ring bench (``signoff sim signoff/snipt.toml ring
+--corner C``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start path (ps)
+     - Stop path (ps)
+     - freeze_margin (ps)
+     - freeze_margin (tp)
+     - spacing_mismatch (%)
+   * - tt
+     - 493
+     - 1772
+     - 376
+     - 6.7
+     - 1.5
+   * - ss
+     - 743
+     - 2722
+     - 485
+     - 5.2
+     - 1.1
+   * - ff
+     - 375
+     - 1340
+     - 303
+     - 7.2
+     - 1.6
+   * - sf
+     - 505
+     - 1773
+     - 322
+     - 5.4
+     - 0.9
+   * - fs
+     - 492
+     - 1829
+     - 456
+     - 8.3
+     - 1.1
+
+The other figures of the ring bench are unchanged, and the planted feedback
+fault still gives 44, 45, 46, 41 and 47 faults at tt, ss, ff, sf and fs. A
+second planted fault taps the chain after its third stage. freeze_margin then
+reads -829 (ss) to -325 ps (ff) and fails at every corner, and
+spacing_mismatch counts the first revolution again (22.7% at sf, 48.4% at fs).
+
+Over three mismatch samples at tt (seeds 1 to 3 of ``signoff sim`` on a copy
+of the configuration with ``samples = 3`` on freeze_margin) freeze_margin is
+366 to 389 ps (6.5 to 6.9 tp). In those samples the worst later revolution
+reads 11.6 to 13.8%, against 1.5% without mismatch: the element delays differ
+from sample to sample, and averaging over revolutions never removed that part.
+The input buffer block bench (``signoff sim signoff/snipt.toml
+input_buffer_tb --corner C``) gives a margin of 5.0 (ss) to 8.0 tp (fs) with
+100 ps pin edges and 3.8 to 7.3 tp with 1 ns edges.
+
+The whole bench (``signoff sim signoff/snipt.toml whole --corner C``) gives an
+interval_error of 0 to 0.41 LSB, an offset of -33 to 16 ps and no lost or
+misplaced late edge at the five corners. Copies of the whole bench with the
+first Stop edge moved give, at tt, readings within 28 ps (half an LSB) of
+the interval:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop after Start
+     - Raw code
+     - Result (ps)
+   * - 0.6 ns
+     - 35
+     - 621
+   * - 3.7 ns
+     - 90
+     - 3728
+   * - 10.023 ns
+     - 201
+     - 9999
+   * - 10.041 ns
+     - 202
+     - 10056
+
+With the Stop edge 400 ps ahead of Start, the ring still runs until the
+delayed freeze, and the raw code of 17 lies below N0 (24), so the reading is
+flagged underrange.

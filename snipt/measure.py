@@ -74,6 +74,18 @@ def spacing_mismatch_pct(run):
     return 100 * steps.max() / links.mean()
 
 
+def revolution_mismatches(run):
+    """spacing_mismatch_pct of each whole revolution of a run, from element 0 to element 0."""
+    return [spacing_mismatch_pct(run[begin:begin + ELEMENTS + 1])
+            for begin in range(0, len(run) - ELEMENTS, ELEMENTS)]
+
+
+def revolution_holding(run, time):
+    """Index of the revolution of a run in which time falls; 0 for a time before the run."""
+    ends = [fired for fired, _ in run[ELEMENTS::ELEMENTS]]
+    return int(np.sum(np.array(ends) <= time))
+
+
 def revolution_starts(firings, first, period):
     """Start of each checked revolution, at element 0's own firing where it fired.
 
@@ -88,20 +100,27 @@ def revolution_starts(firings, first, period):
     return starts
 
 
-def firing_faults(firings, start, first, period):
+def firing_faults(firings, start, first, period, end=np.inf):
     """Firings before Start; per revolution, |count - 1| of each element and
-    each element that fired ahead of the one before it."""
+    each element that fired ahead of the one before it.
+
+    An element due after end, which has not fired by then, is owed: the bench
+    ended before it could be judged. Returns (early, counted, owed).
+    """
     early = sum(int(np.sum(times < start)) for times in firings)
     starts = revolution_starts(firings, first, period)
-    counted = 0
+    counted = owed = 0
     for low, high in zip(starts, starts[1:]):
         low -= period / 32
         high -= period / 32
-        inside = [times[(times >= low) & (times < high)] for times in firings]
-        counted += sum(abs(len(times) - 1) for times in inside)
+        inside = [times[(times >= low) & (times < min(high, end))] for times in firings]
+        judged = [len(times) > 0 or low + (element + 1) * period / ELEMENTS < end
+                  for element, times in enumerate(inside)]
+        owed += judged.count(False)
+        counted += sum(abs(len(times) - 1) for times, is_judged in zip(inside, judged) if is_judged)
         counted += sum(1 for before, after in zip(inside, inside[1:])
                        if len(before) == 1 and len(after) == 1 and after[0] < before[0])
-    return early, counted
+    return early, counted, owed
 
 
 def selfcharge_slacks(firings, inputs, enables, first, lsb, active_low):

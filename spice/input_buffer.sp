@@ -166,7 +166,11 @@ xpulse_b_nb   pulse_b_m     pulse_late_b  vss          vss sky130_fd_pr__nfet_01
 * ----------------------------------------------------------------------------
 * Run enable
 * ----------------------------------------------------------------------------
-* The chain holds the Stop path about 4.5 to 5.5 tp behind the Start path at every corner.
+* A zero interval must freeze the ring a few tp after the end of its first
+* revolution, so that N0 and every reading end after the start-up skew of
+* element 0 has settled. Thirteen stacked stages and a plain one hold the Stop
+* path 21 to 24 tp behind the Start path at the five corners. Only the fall of
+* stopped_b is timed; the chain recovers in Precharge, long before Arm.
 
 xstop_d1_p1   stop_d1_hp    stopped_b     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
 xstop_d1_p2   stop_d1       stopped_b     stop_d1_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
@@ -176,10 +180,52 @@ xstop_d2_p1   stop_d2_hp    stop_d1       vdd          vdd sky130_fd_pr__pfet_01
 xstop_d2_p2   stop_d2       stop_d1       stop_d2_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
 xstop_d2_n1   stop_d2       stop_d1       stop_d2_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
 xstop_d2_n2   stop_d2_fn    stop_d1       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
-xstop_d3_p    stop_d3       stop_d2       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fine step of the Stop path
-xstop_d3_n    stop_d3       stop_d2       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-xstop_d4_p    stop_late_b   stop_d3       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fine step of the Stop path
-xstop_d4_n    stop_late_b   stop_d3       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xstop_d3_p1   stop_d3_hp    stop_d2       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d3_p2   stop_d3       stop_d2       stop_d3_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d3_n1   stop_d3       stop_d2       stop_d3_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d3_n2   stop_d3_fn    stop_d2       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d4_p1   stop_d4_hp    stop_d3       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d4_p2   stop_d4       stop_d3       stop_d4_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d4_n1   stop_d4       stop_d3       stop_d4_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d4_n2   stop_d4_fn    stop_d3       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d5_p1   stop_d5_hp    stop_d4       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d5_p2   stop_d5       stop_d4       stop_d5_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d5_n1   stop_d5       stop_d4       stop_d5_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d5_n2   stop_d5_fn    stop_d4       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d6_p1   stop_d6_hp    stop_d5       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d6_p2   stop_d6       stop_d5       stop_d6_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d6_n1   stop_d6       stop_d5       stop_d6_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d6_n2   stop_d6_fn    stop_d5       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d7_p1   stop_d7_hp    stop_d6       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d7_p2   stop_d7       stop_d6       stop_d7_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d7_n1   stop_d7       stop_d6       stop_d7_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d7_n2   stop_d7_fn    stop_d6       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d8_p1   stop_d8_hp    stop_d7       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d8_p2   stop_d8       stop_d7       stop_d8_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d8_n1   stop_d8       stop_d7       stop_d8_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d8_n2   stop_d8_fn    stop_d7       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d9_p1   stop_d9_hp    stop_d8       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d9_p2   stop_d9       stop_d8       stop_d9_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d9_n1   stop_d9       stop_d8       stop_d9_fn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d9_n2   stop_d9_fn    stop_d8       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d10_p1  stop_d10_hp   stop_d9       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d10_p2  stop_d10      stop_d9       stop_d10_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d10_n1  stop_d10      stop_d9       stop_d10_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d10_n2  stop_d10_fn   stop_d9       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d11_p1  stop_d11_hp   stop_d10      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d11_p2  stop_d11      stop_d10      stop_d11_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d11_n1  stop_d11      stop_d10      stop_d11_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d11_n2  stop_d11_fn   stop_d10      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d12_p1  stop_d12_hp   stop_d11      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d12_p2  stop_d12      stop_d11      stop_d12_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d12_n1  stop_d12      stop_d11      stop_d12_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d12_n2  stop_d12_fn   stop_d11      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d13_p1  stop_d13_hp   stop_d12      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d13_p2  stop_d13      stop_d12      stop_d13_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d13_n1  stop_d13      stop_d12      stop_d13_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d13_n2  stop_d13_fn   stop_d12      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d14_p   stop_late_b   stop_d13      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fine step of the Stop path
+xstop_d14_n   stop_late_b   stop_d13      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 xrun_b_pa     run_enable_b  arm           vdd          vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ drives the output inverter
 xrun_b_pb     run_enable_b  stop_late_b   vdd          vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ same as pa
 xrun_b_na     run_enable_b  arm           run_b_m      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ two in series

@@ -20,15 +20,22 @@ def wave(grid, toggles, high_first):
 
 
 class Ring:
-    """A ring with chosen link spacings, firing from first until stop."""
+    """A ring with chosen link spacings, firing from first until the freeze.
 
-    def __init__(self, tp=50e-12, links=None, first=1e-9, revolutions=5.5, current=2e-3):
+    The Stop pin rises stop_path before the freeze. By default that puts the
+    earliest reading end 3 tp past the first revolution.
+    """
+
+    def __init__(self, tp=50e-12, links=None, first=1e-9, revolutions=5.5, current=2e-3,
+                 start_path=200e-12, stop_path=None):
         self.tp = tp
         self.links = np.array(links if links is not None else [tp] * ELEMENTS)
         self.first = first
-        self.start = first - 200e-12
+        self.start = first - start_path
         self.period = self.links.sum()
-        self.stop = first + revolutions * self.period
+        self.freeze = first + revolutions * self.period
+        self.stop_path = start_path + self.period + 3 * tp if stop_path is None else stop_path
+        self.stop = self.freeze - self.stop_path
         self.current = current
         self.extra = {}        # element -> extra firing times
         self.missing = set()   # (element, revolution)
@@ -40,20 +47,21 @@ class Ring:
     def firings(self, element):
         times = []
         revolution = 0
-        while self.firing(element, revolution) < self.stop:
+        while self.firing(element, revolution) < self.freeze:
             if (element, revolution) not in self.missing:
                 times.append(self.firing(element, revolution))
             revolution += 1
         return times
 
     def columns(self, step=1e-12):
-        grid = np.arange(0, self.stop + 1e-9, step)
+        grid = np.arange(0, self.freeze + 1e-9, step)
         columns = {
             "time": grid,
             "start": wave(grid, [self.start], False),
             "stop": wave(grid, [self.stop], False),
             "vdd": np.full_like(grid, VDD),
             "ivdd": np.full_like(grid, self.current),
+            "enable": wave(grid, [self.freeze], True),
         }
         for element in range(ELEMENTS):
             fired = self.firings(element)

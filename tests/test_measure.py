@@ -61,8 +61,42 @@ def test_spacing_mismatch_picks_the_larger_step_in_either_order():
         assert measure.spacing_mismatch_pct(run_of(links)) == pytest.approx(100 * 0.3 * 50e-12 / mean, rel=1e-6)
 
 
+def test_each_revolution_has_its_own_mismatch():
+    links = np.full(48, 50e-12)
+    links[3] *= 1.2
+    links[16 + 10] *= 1.1
+    times = np.concatenate(([0.0], np.cumsum(links)))
+    run = [(time, number % 16) for number, time in enumerate(times)]
+    first, second, third = measure.revolution_mismatches(run)
+    assert first == pytest.approx(100 * 0.2 / (1 + 0.2 / 16), rel=1e-6)
+    assert second == pytest.approx(100 * 0.1 / (1 + 0.1 / 16), rel=1e-6)
+    assert third == pytest.approx(0, abs=1e-9)
+    assert len(measure.revolution_mismatches(run[:-1])) == 2
+
+
+def test_revolution_holding_a_time():
+    run = run_of([50e-12] * 16)
+    assert measure.revolution_holding(run, -1e-9) == 0
+    assert measure.revolution_holding(run, 799e-12) == 0
+    assert measure.revolution_holding(run, 801e-12) == 1
+    assert measure.revolution_holding(run, 2000e-12) == 2
+    assert measure.revolution_holding(run, 5e-9) == 3
+
+
 def test_equal_spacing_has_no_mismatch():
     assert measure.spacing_mismatch_pct(run_of([40e-12] * 16)) == pytest.approx(0, abs=1e-9)
+
+
+def test_firings_due_after_the_end_are_owed_not_missed():
+    # 50 ps links, frozen halfway through the third revolution
+    def ring(missing=()):
+        return [np.array([element * 50e-12 + revolution * 800e-12 for revolution in range(3)
+                          if (element, revolution) not in missing
+                          and element * 50e-12 + revolution * 800e-12 < 2000e-12])
+                for element in range(16)]
+    assert measure.firing_faults(ring(), -1e-9, 0.0, 800e-12, end=2000e-12) == (0, 0, 8)
+    assert measure.firing_faults(ring({(3, 1)}), -1e-9, 0.0, 800e-12, end=2000e-12) == (0, 1, 8)
+    assert measure.firing_faults(ring(), -1e-9, 0.0, 800e-12) == (0, 8, 0)
 
 
 def test_power_of_a_constant_current():

@@ -16,6 +16,10 @@ def test_clean_ring():
     assert result["lsb_ps"] == pytest.approx(50, abs=0.1)
     assert result["spacing_mismatch_pct"] == pytest.approx(0, abs=0.5)
     assert result["faults"] == 0
+    assert result["start_path_ps"] == pytest.approx(200, abs=0.5)
+    assert result["stop_path_ps"] == pytest.approx(200 + 16 * 50 + 3 * 50, abs=0.5)
+    assert result["freeze_margin_ps"] == pytest.approx(3 * 50, abs=0.5)
+    assert result["freeze_margin_tp"] == pytest.approx(3, abs=0.01)
     # enable back at firing + 7 tp, next input at firing + 15 tp
     assert result["selfcharge_slack_ps"] == pytest.approx(8 * 50, abs=0.5)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
@@ -103,23 +107,11 @@ def test_slow_first_revolution_is_not_a_fault():
     assert ring.figures(case.columns())["faults"] == 0
 
 
-def test_first_revolution_mismatch_is_not_diluted():
-    # link 4 -> 5 is 20% long in the first revolution only
-    case = Ring(TP)
-    steady = case.firing
-    case.firing = lambda element, revolution: steady(element, revolution) + (
-        0.2 * TP if revolution > 0 or element > 4 else 0)
-    result = ring.figures(case.columns())
-    first = 100 * 0.2 / (1 + 0.2 / 16)
-    assert result["first_revolution_mismatch_pct"] == pytest.approx(first, rel=0.02)
-    assert result["spacing_mismatch_pct"] < first / 3
-
-
 def test_firing_out_of_ring_order_is_a_fault_and_still_measured():
     case = Ring(TP)
     steady = case.firing
     swap = {2: 3, 3: 2}
-    case.firing = lambda element, revolution: steady(swap.get(element, element) if revolution == 1 else element,
+    case.firing = lambda element, revolution: steady(swap.get(element, element) if revolution == 2 else element,
                                                      revolution)
     result = ring.figures(case.columns())
     assert result["faults"] == 1
@@ -129,8 +121,125 @@ def test_firing_out_of_ring_order_is_a_fault_and_still_measured():
 
 
 def test_ring_slower_than_the_limit_owes_its_unseen_firings():
-    # 250 ps elements: elements 0 to 7 of the second revolution fire before Stop
+    # 250 ps elements: elements 0 to 5 of the second revolution fire ahead of
+    # the two LSB that the freeze may slow
     case = Ring(250e-12, revolutions=1.45)
     result = ring.figures(case.columns(step=4e-12))
     assert result["lsb_ps"] == pytest.approx(250, abs=1)
-    assert result["faults"] == 16 + 8
+    assert result["faults"] == 16 + 10
+
+
+# ----------------------------------------------------------------------------
+# Start and Stop paths, and the revolutions a reading can end in
+# ----------------------------------------------------------------------------
+def stretched_in(revolution, element, share):
+    """Ring whose link from element - 1 to element is share longer in one revolution only."""
+    case = Ring(TP)
+    steady = case.firing
+    case.firing = lambda fired, number: steady(fired, number) + (
+        share * TP if number > revolution or (number == revolution and fired >= element) else 0)
+    return case
+
+
+def test_freeze_margin_takes_the_paths_with_their_signs():
+    # 300 ps start path, 1200 ps stop path, 800 ps first revolution
+    case = Ring(TP, start_path=300e-12, stop_path=1200e-12)
+    result = ring.figures(case.columns())
+    assert result["start_path_ps"] == pytest.approx(300, abs=0.5)
+    assert result["stop_path_ps"] == pytest.approx(1200, abs=0.5)
+    assert result["freeze_margin_ps"] == pytest.approx(100, abs=0.5)
+    assert result["freeze_margin_tp"] == pytest.approx(2, abs=0.01)
+
+
+def test_freeze_margin_is_negative_for_a_fast_stop_path():
+    case = Ring(TP, start_path=300e-12, stop_path=400e-12)
+    assert ring.figures(case.columns())["freeze_margin_ps"] == pytest.approx(100 - 800, abs=0.5)
+
+
+def test_freeze_margin_ends_the_first_revolution_at_element_0():
+    # The last link of the first revolution (15 -> 0) is 30 ps long.
+    case = Ring(TP, start_path=300e-12, stop_path=1200e-12)
+    steady = case.firing
+    case.firing = lambda element, revolution: steady(element, revolution) + (0.6 * TP if revolution > 0 else 0)
+    assert ring.figures(case.columns())["freeze_margin_ps"] == pytest.approx(100 - 30, abs=0.5)
+
+
+@pytest.mark.parametrize("margin_tp, counted", [(3, False), (-2, True)])
+def test_first_revolution_counts_only_when_a_reading_can_end_in_it(margin_tp, counted):
+    # link 4 -> 5 is 20% long in the first revolution only
+    case = stretched_in(0, 5, 0.2)
+    case.stop_path = 200e-12 + case.period + 0.2 * TP + margin_tp * TP
+    case.stop = case.freeze - case.stop_path
+    result = ring.figures(case.columns())
+    first = 100 * 0.2 / (1 + 0.2 / 16)
+    assert result["first_revolution_mismatch_pct"] == pytest.approx(first, rel=0.02)
+    assert result["freeze_margin_tp"] == pytest.approx(margin_tp, abs=0.02)
+    assert result["spacing_mismatch_pct"] == pytest.approx(first if counted else 0, abs=0.5)
+
+
+def test_revolution_before_the_earliest_reading_end_is_left_out():
+    # Earliest reading end in the third revolution: a stretch in the second is out.
+    case = stretched_in(1, 9, 0.3)
+    case.freeze += case.period
+    case.stop_path = 200e-12 + 2.25 * case.period
+    case.stop = case.freeze - case.stop_path
+    result = ring.figures(case.columns())
+    assert result["freeze_margin_ps"] == pytest.approx(1.25 * 800, abs=0.5)
+    assert result["spacing_mismatch_pct"] == pytest.approx(0, abs=0.5)
+    case.stop_path -= case.period
+    case.stop = case.freeze - case.stop_path
+    assert ring.figures(case.columns())["spacing_mismatch_pct"] == pytest.approx(100 * 0.3 / (1 + 0.3 / 16), rel=0.02)
+
+
+def test_worst_revolution_is_picked_in_either_order():
+    for first, second in ((0.1, 0.3), (0.3, 0.1)):
+        case = Ring(TP)
+        steady = case.firing
+        case.firing = lambda element, revolution, first=first, second=second: steady(element, revolution) + (
+            (first * TP if revolution > 1 or (revolution == 1 and element >= 6) else 0)
+            + (second * TP if revolution > 2 or (revolution == 2 and element >= 11) else 0))
+        result = ring.figures(case.columns())
+        assert result["spacing_mismatch_pct"] == pytest.approx(100 * 0.3 / (1 + 0.3 / 16), rel=0.02)
+
+
+def test_bench_too_short_for_the_revolutions_needed_fails():
+    # With the earliest reading end in the second revolution, five whole
+    # revolutions are needed ahead of the freeze guard; without it, four.
+    with pytest.raises(MeasureError):
+        ring.figures(Ring(TP, revolutions=4.9).columns())
+    result = ring.figures(Ring(TP, revolutions=4.9, stop_path=400e-12).columns())
+    assert result["faults"] == 0
+    assert ring.figures(Ring(TP, revolutions=5.3).columns())["faults"] == 0
+
+
+def test_faulty_ring_too_slow_for_the_bench_is_counted_not_refused():
+    # element 9 missed in the second revolution; elements 6 to 15 of the
+    # third are due after the freeze guard and are owed
+    case = Ring(TP, revolutions=2.5)
+    case.missing.add((9, 1))
+    assert ring.figures(case.columns())["faults"] == 1 + 10
+
+
+def test_enable_that_never_falls_fails():
+    columns = Ring(TP).columns()
+    columns["enable"] = np.full_like(columns["time"], 1.8)
+    with pytest.raises(MeasureError):
+        ring.figures(columns)
+
+
+def test_enable_falling_before_stop_only_fails():
+    case = Ring(TP)
+    columns = case.columns()
+    t = columns["time"]
+    columns["enable"] = np.where(t < case.stop - 100e-12, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        ring.figures(columns)
+
+
+def test_main_fails_on_missing_enable_column(tmp_path, capsys):
+    columns = Ring(TP).columns(step=2e-12)
+    del columns["enable"]
+    path = tmp_path / "ring.dat"
+    write(path, columns)
+    assert ring.main(["ring", str(path)]) == 1
+    assert capsys.readouterr().out == ""

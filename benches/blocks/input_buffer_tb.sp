@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 * Second pin run with 1 ns edges. Calibration run on reference edges at 27 ns and 52 ns.
 vstart start_src 0 pwl(0 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0 6.5n 0 6.6n {vdd} 7n {vdd} 7.1n 0
 + 12.15n 0 12.25n {vdd} 12.35n {vdd} 12.4n 0 16n 0 17n {vdd} 18n {vdd} 18.1n 0)
-vstop  stop_src  0 pwl(0 0 2.3n 0 2.4n {vdd} 2.8n {vdd} 2.9n 0 10n 0 10.1n {vdd} 11n {vdd} 11.1n 0
-+ 12.15n 0 12.25n {vdd} 12.35n {vdd} 12.4n 0 20n 0 21n {vdd} 22n {vdd} 22.1n 0)
+vstop  stop_src  0 pwl(0 0 2.3n 0 2.4n {vdd} 2.8n {vdd} 2.9n 0 8n 0 8.1n {vdd} 9n {vdd} 9.1n 0
++ 12.15n 0 12.25n {vdd} 12.35n {vdd} 12.4n 0 18n 0 19n {vdd} 20n {vdd} 20.1n 0)
 vref   ref_src   0 pulse(0 {vdd} 27n 200p 200p 12.3n 25n)
 rstart start_src start     50
 rstop  stop_src  stop      50
@@ -28,7 +28,7 @@ vclear clear_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 12.5n 0 12.6n {vdd} 14n {vdd} 14.
 + 23.5n 0 23.6n {vdd} 25n {vdd} 25.1n 0)
 varm   arm_src   0 pwl(0 0 3n 0 3.1n {vdd} 12n {vdd} 12.1n 0 15n 0 15.1n {vdd} 23n {vdd} 23.1n 0
 + 26n 0 26.1n {vdd})
-vstat  stat_src  0 pwl(0 0 11.5n 0 11.6n {vdd} 12.2n {vdd} 12.3n 0 21.5n 0 21.6n {vdd} 23.2n {vdd} 23.3n 0
+vstat  stat_src  0 pwl(0 0 11.5n 0 11.6n {vdd} 12.2n {vdd} 12.3n 0 22n 0 22.1n {vdd} 23.2n {vdd} 23.3n 0
 + 53n 0 53.1n {vdd})
 vcal   cal_src   0 pwl(0 0 24n 0 24.1n {vdd})
 vswin  swin_src  0 pwl(0 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0)
@@ -60,7 +60,10 @@ cw_stopped   stopped       0 5f
 cw_pulse     start_pulse   0 5f
 cw_pulse_b   start_pulse_b 0 5f
 
-.tran 1p 56n
+* The step follows the truncation error, as in the ring bench; against a 1 ps
+* step the paths move by under 3 ps at tt.
+.options trtol=1 klu
+.tran 10p 56n
 
 * ----------------------------------------------------------------------------
 * Pin run, 100 ps edges
@@ -75,6 +78,7 @@ cw_pulse_b   start_pulse_b 0 5f
 .meas tran pulse_b_width      trig v(start_pulse_b) val={vdd/2} fall=1 targ v(start_pulse_b) val={vdd/2} rise=1
 .meas tran second_pulse_max   max v(start_pulse) from=6.4n to=8n
 .meas tran started_after      find v(started) at=8n
+.meas tran ring_rev1          when v(xr.p0)={vdd/2} rise=1
 .meas tran ring_rev2          when v(xr.p0)={vdd/2} rise=2
 .meas tran ring_rev4          when v(xr.p0)={vdd/2} rise=4
 .meas tran tp                 param='(ring_rev4-ring_rev2)/32'
@@ -83,6 +87,8 @@ cw_pulse_b   start_pulse_b 0 5f
 .meas tran stop_path_b        trig v(stop) val={vdd/2} rise=2 targ v(enable_b) val={vdd/2} rise=1
 .meas tran margin             param='stop_path-start_path'
 .meas tran margin_tp          param='margin/tp'
+.meas tran first_revolution   param='ring_rev2-ring_rev1'
+.meas tran freeze_margin_tp   param='(margin-first_revolution)/tp'
 .meas tran pulse_tp           param='pulse_width/tp'
 .meas tran frozen_swing       pp v(xr.p0) from=11.5n to=12n
 .meas tran late_started       find v(started) at=12.45n
@@ -92,12 +98,15 @@ cw_pulse_b   start_pulse_b 0 5f
 * Pin run, 1 ns edges
 * ----------------------------------------------------------------------------
 .meas tran slow_start_delay   trig v(start) val={vdd/2} rise=1 td=15n targ v(started) val={vdd/2} rise=1 td=15n
-.meas tran slow_stop_delay    trig v(stop) val={vdd/2} rise=1 td=19n targ v(stopped) val={vdd/2} rise=1 td=19n
+.meas tran slow_stop_delay    trig v(stop) val={vdd/2} rise=1 td=17.5n targ v(stopped) val={vdd/2} rise=1 td=17.5n
 .meas tran slow_pulse_width   trig v(start_pulse) val={vdd/2} rise=1 td=15n targ v(start_pulse) val={vdd/2} fall=1 td=15n
 .meas tran slow_start_path    trig v(start) val={vdd/2} rise=1 td=15n targ v(xr.p0) val={vdd/2} rise=1 td=15n
-.meas tran slow_stop_path     trig v(stop) val={vdd/2} rise=1 td=19n targ v(enable) val={vdd/2} fall=1 td=19n
+.meas tran slow_stop_path     trig v(stop) val={vdd/2} rise=1 td=17.5n targ v(enable) val={vdd/2} fall=1 td=17.5n
 .meas tran slow_margin        param='slow_stop_path-slow_start_path'
 .meas tran slow_margin_tp     param='slow_margin/tp'
+.meas tran slow_ring_rev1     when v(xr.p0)={vdd/2} rise=1 td=15n
+.meas tran slow_ring_rev2     when v(xr.p0)={vdd/2} rise=2 td=15n
+.meas tran slow_freeze_margin_tp param='(slow_margin-slow_ring_rev2+slow_ring_rev1)/tp'
 
 * ----------------------------------------------------------------------------
 * Calibration run on reference edges

@@ -1,6 +1,6 @@
 # SNIPT
 
-SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56.5 ps at the typical corner in the ring bench of the CI sign-off run, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds.
+SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56.5 ps at the typical corner in the ring bench of the CI sign-off run, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds. The Stop path is about one revolution longer than the Start path, so even a zero interval freezes the ring after the end of its first revolution, whose element spacing is uneven while the two halves of the ring pull into step. The zero-interval reading N0 is therefore about one revolution plus a few LSB (24 codes at tt in the whole bench, schematic), and calibration subtracts it from every reading.
 
 The technique follows N. Petra et al., "NORA based TDC in 90 nm CMOS", Microelectronics Journal, 2013 (Section 3).
 
@@ -24,24 +24,25 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-The figures below come from one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs, and every one is simulated on the schematic: no block is drawn yet, so nothing is extracted. The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
+The figures below are simulated on the schematic: no block is drawn yet, so nothing is extracted. The whole and ring bench rows come from `signoff sim signoff/snipt.toml BENCH --corner C` runs after the Stop path was lengthened (SNIPT design notes, "Readings ended in the first revolution"). The single_shot row comes from the last CI sign-off run, one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs. The stock build and the faster build of the design machine give the same figures (SNIPT design notes, "Benches too slow for the stock ngspice"). The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, calibrated 20 ns minus 10 ns error | at most 3 | 0.00 | | | | | LSB | whole |
-| interval_error, the same at every corner | at most 3 | 0.00 | 0.79 | 0.19 | 0.00 | 0.40 | LSB | whole |
-| offset, Start/Stop offset after calibration | reported | -1 | -19 | 8 | -1 | -33 | ps | whole |
-| lsb_mean, mean LSB before calibration | 30 to 200 | 56.5 | 93.3 | 41.9 | 59.5 | 54.7 | ps | ring |
+| interval_error, the same at every corner | at most 3 | 0.00 | 0.20 | 0.41 | 0.20 | 0.40 | LSB | whole |
+| offset, Start/Stop offset after calibration | reported | -1 | -19 | 16 | 11 | -33 | ps | whole |
+| lsb_mean, mean LSB before calibration | 30 to 200 | 56.5 | 93.2 | 41.9 | 59.5 | 54.7 | ps | ring |
 | lsb_fine, mean LSB at typical (stretch) | at most 60 | 56.5 | | | | | ps | ring |
 | startup_faults, over three revolutions after a 10 us Arm | 0 | 0 | 0 | 0 | 0 | 0 | faults | ring |
 | selfcharge_slack, least enable lead | at least 0 | 231 | 421 | 161 | 250 | 218 | ps | ring |
-| spacing_mismatch, adjacent elements | at most 20 | | | | 1.9 | 3.3 | % | ring |
-| power, core supply while measuring (ring bench alone, see below) | at most 8 | 6.13 | | | | | mW | ring |
+| spacing_mismatch, adjacent elements, worst revolution in which a reading can end | at most 20 | | | | 0.94 | 1.14 | % | ring |
+| freeze_margin, earliest reading end after the first revolution (project row) | at least 0 | 376 | 485 | 303 | 322 | 456 | ps | ring |
+| power, core supply while measuring (ring bench alone, see below) | at most 8 | 6.15 | | | | | mW | ring |
 | single_shot, 20 ns reading, estimate from .noise | reported | 0.97 | 1.05 | 0.91 | 0.96 | 0.98 | ps rms | noise |
 | late_edges, captures lost to Start and Stop edges in Static and Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | captures | whole |
 | late_edge_phases, late edges that missed Static or Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | edges | whole |
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). The planted fault (feedback bus from element i+6) is caught by startup_faults in the same run.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). Two faults are planted. The feedback bus from element i+6 is caught by startup_faults at every corner (the ring bench with the fault applied counts 44, 45, 46, 41 and 47 faults at tt, ss, ff, sf and fs), and a run-enable chain tapped after its third stage is caught by freeze_margin at every corner (-463, -829, -325, -508 and -427 ps).
 
 The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A netlist of `rtl/` synthesised by Yosys on the kit's standard cells, unrouted, draws 1.40 to 1.63 mW at tt in OpenSTA's report_power (40 MHz reference, 138 MHz counter clock, activity 0.1 to 0.2; an estimate, not simulated), so SNIPT likely draws 7.5 to 7.8 mW, close to the 8 mW limit. The row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
 
@@ -58,7 +59,7 @@ make sim     # whole circuit at tt: calibration, then a 10 ns and a 20 ns readin
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`.ci/run` installs what is missing and runs `make test` on a clean clone. With the stock ngspice 45 on two cores it took 26 minutes, of which the benches took 20 minutes and the planted fault's five ring runs 6 minutes; the whole bench takes about 5 minutes a corner and the ring bench about 2.
+`.ci/run` installs what is missing and runs `make test` on a clean clone. With the stock ngspice 45 on two cores it took 26 minutes, of which the benches took 20 minutes and the planted fault's five ring runs 6 minutes; the whole bench takes about 5 minutes a corner and the ring bench about 2. The ring bench has since been cut from 12,820 to 2,091 time points at tt, because the reference no longer runs through the 10 us Arm and the Run is 7.5 ns instead of 12 ns; `signoff sim` at tt now takes 1.1 minutes against 5.8 before, both on the design machine while it was shared with other work.
 
 ## Layout of the repository
 
