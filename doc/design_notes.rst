@@ -175,8 +175,8 @@ The ring bench averaged each link over every revolution of its 12 ns Run, so
 spacing_mismatch read 1.9% at sf and 3.3% at fs in the CI sign-off run. Taken
 one revolution at a time, the first revolution after Start is far less even
 than the rest, and readings could end in it. The run-enable chain held the
-Stop path only 5.5 to 6 tp behind the Start path, so a zero interval froze the
-ring about 10 tp before element 0 fired a second time, and N0 and every
+Stop path only 5.0 to 6.0 tp behind the Start path, so a zero interval froze
+the ring 9.9 to 11.1 tp before element 0 fired a second time, and N0 and every
 reading shorter than about one revolution ended in the first revolution. The
 previous design in the ring bench, measured as described below (``signoff sim
 signoff/snipt.toml ring --corner C``, schematic), gives:
