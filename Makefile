@@ -2,12 +2,13 @@
 # Makefile   SNIPT build, simulation and tests
 # ============================================================================
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 COSIM   := $(BUILD)/snipt_cosim.vvp
 RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks test clean
+.PHONY: all sim blocks layout test clean
 
 all: $(COSIM)
 
@@ -32,11 +33,17 @@ blocks:
 	signoff sim signoff/snipt.toml bus_driver_tb input_buffer_tb tspc_div8_tb --corner tt,ss,ff,sf,fs
 
 # ----------------------------------------------------------------------------
+# Layout of the ring core, GDS in build/layout
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
+
+# ----------------------------------------------------------------------------
 # Tests, sign-off and the open items
 # ----------------------------------------------------------------------------
 # Every configuration runs even after a failure, and the open items are
 # printed last, so a failing run still shows what stands open.
-test: $(COSIM)
+test: $(COSIM) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
