@@ -18,8 +18,8 @@ OUT = ROOT / "build" / "layout"
 ELEMENTS = 16
 ROW = ELEMENTS // 2
 FEEDBACK = 3
-INPUT_FROM = {element: (element - 1) % ELEMENTS for element in range(ELEMENTS)}
-FEEDBACK_FROM = {element: (element + FEEDBACK) % ELEMENTS for element in range(ELEMENTS)}
+FEEDBACK_FROM = {(element, polarity): (element + FEEDBACK) % ELEMENTS
+                 for element in range(ELEMENTS) for polarity in "np"}
 PHASE_ENABLE_VDD = {ROW - 1, ELEMENTS - 1}
 
 # ----------------------------------------------------------------------------
@@ -61,7 +61,7 @@ DIFF_SPACE    = 270
 POLY_SPACE    = 210
 POLY_DIFF     = 75
 ENDCAP        = 130
-STRAP         = (80, 230)      # poly strap above the diffusion
+POLY_STRAP    = (80, 230)      # poly joining a device's fingers above the diffusion
 GATE_PAD      = (190, 540)     # poly and li1 pad of a gate contact
 GATE_CONTACT  = (280, 450)     # licon and mcon of a gate contact
 NPC_BAND      = (180, 550)
@@ -74,17 +74,19 @@ TAP_HALF      = 170
 RAIL_HALF     = 350
 TAP_GAP       = 270            # tap to the widest finger
 TAP_INSET     = 200            # tap ends inside the nwell at the cell's sides
+STRAP_X       = 300            # met1 strap from a lifted latch down to the slice's vss rail
+STRAP_M1      = 600
 IMPLANT       = 135            # implant beyond diffusion and tap
 WELL          = 180            # nwell beyond p diffusion and n tap
 TRACK         = 420            # met2 channel pitch
 TRACK_MARGIN  = 250            # first channel track beyond a row
 CHANNEL_GAP   = 480            # n channel to p channel, so that facing stubs clear
 SEGMENT_SPACE = 150            # met2 end to end on one track
-COLUMN        = 700            # met3 column pitch
+COLUMN        = 650            # met3 column pitch
 COLUMN_WIDTH  = 330
 BAND          = 700            # met4 feedback track pitch
-EDGE_PIN      = 700            # in_n and out_n from the element's edges
-PAIR_PIN      = 1500           # in_p and out_p from the element's edges
+EDGE_PIN      = 700            # in_n from the element's left edge, the out_n tap from the latch's right
+PAIR_PIN      = 1600           # the same for in_p and out_p
 
 
 def nm(text):
@@ -154,13 +156,14 @@ class Sheet:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.place = lambda x, y: (x, y)
+        self.lift = 0
         self.labels = {}
 
     def box(self, layer, x0, y0, x1, y1):
         (ax, ay), (bx, by) = self.place(x0, y0), self.place(x1, y1)
         if ax == bx or ay == by:
             return
-        shape = db.Box(min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+        shape = db.Box(min(ax, bx), min(ay, by) + self.lift, max(ax, bx), max(ay, by) + self.lift)
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
     def centred(self, layer, x, y, width, height):
@@ -168,6 +171,7 @@ class Sheet:
 
     def text(self, layer, name, x, y):
         x, y = self.place(x, y)
+        y += self.lift
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(name, x, y))
         self.labels[name] = (layer, x, y)
 
@@ -363,7 +367,7 @@ def draw_row(sheet, row, width, tie=False):
     height = row.height
     tap_y = -height - TAP_GAP - TAP_HALF
     edge = tap_y - RAIL_HALF
-    device_implant, tap_implant = (NSDM, PSDM) if row.kind == "n" else (PSDM, NSDM)
+    device_implant = NSDM if row.kind == "n" else PSDM
     half = CONTACT // 2 + DIFF_CONTACT
 
     # diffusion and contacts
@@ -389,7 +393,7 @@ def draw_row(sheet, row, width, tie=False):
     for island in row.islands:
         gates = [item for item in island if isinstance(item, Gate)]
         for gate in gates:
-            top = GATE_PAD[1] if gate.contacted else STRAP[1]
+            top = GATE_PAD[1] if gate.contacted else POLY_STRAP[1]
             sheet.box(POLY, gate.x - gate.device.length // 2, -gate.width - ENDCAP, gate.x + gate.device.length // 2, top)
             if gate.contacted:
                 sheet.box(POLY, gate.x - pad_half(gate), GATE_PAD[0], gate.x + pad_half(gate), GATE_PAD[1])
@@ -400,29 +404,33 @@ def draw_row(sheet, row, width, tie=False):
         for name in dict.fromkeys(gate.device.name for gate in gates):
             group = [gate for gate in gates if gate.device.name == name]
             if len(group) > 1:
-                sheet.box(POLY, group[0].x - group[0].device.length // 2, STRAP[0],
-                          group[-1].x + group[-1].device.length // 2, STRAP[1])
+                sheet.box(POLY, group[0].x - group[0].device.length // 2, POLY_STRAP[0],
+                          group[-1].x + group[-1].device.length // 2, POLY_STRAP[1])
     sheet.box(NPC, row.start, NPC_BAND[0], row.end, NPC_BAND[1])
     if tie:
         sheet.box(LI, row.start + CONTACT // 2 - half, GATE_PAD[0], row.end - CONTACT // 2 + half, GATE_PAD[1])
 
     # rail and tap
-    sheet.box(TAP, TAP_INSET, tap_y - TAP_HALF, width - TAP_INSET, tap_y + TAP_HALF)
-    sheet.box(LI, TAP_INSET, tap_y - CONTACT // 2, width - TAP_INSET, tap_y + CONTACT // 2)
-    first = TAP_INSET + 120 + CONTACT // 2
-    for x in range(first, width - first + 1, CONTACT_PITCH):
-        sheet.centred(LICON, x, tap_y, CONTACT, CONTACT)
-    for x in range(first, width - first + 1, 2 * CONTACT_PITCH):
-        sheet.centred(MCON, x, tap_y, CONTACT, CONTACT)
-    sheet.box(MET1, 0, edge, width, tap_y + RAIL_HALF)
+    draw_rail(sheet, row.kind, width, tap_y, -height - IMPLANT)
 
     # implants and well
-    boundary = -height - IMPLANT
-    sheet.box(device_implant, 0, boundary, width, IMPLANT)
-    sheet.box(tap_implant, 0, edge, width, boundary)
+    sheet.box(device_implant, 0, -height - IMPLANT, width, IMPLANT)
     if well_kind == "p":
         sheet.box(NWELL, 0, edge, width, WELL)
     return edge
+
+
+def draw_rail(sheet, kind, width, centre, implant_edge):
+    """Met1 rail over a contacted tap, with the tap's implant out to implant_edge."""
+    sheet.box(TAP, TAP_INSET, centre - TAP_HALF, width - TAP_INSET, centre + TAP_HALF)
+    sheet.box(LI, TAP_INSET, centre - CONTACT // 2, width - TAP_INSET, centre + CONTACT // 2)
+    first = TAP_INSET + 120 + CONTACT // 2
+    for x in range(first, width - first + 1, CONTACT_PITCH):
+        sheet.centred(LICON, x, centre, CONTACT, CONTACT)
+    for x in range(first, width - first + 1, 2 * CONTACT_PITCH):
+        sheet.centred(MCON, x, centre, CONTACT, CONTACT)
+    sheet.box(MET1, 0, centre - RAIL_HALF, width, centre + RAIL_HALF)
+    sheet.box(PSDM if kind == "n" else NSDM, 0, centre - RAIL_HALF, width, implant_edge)
 
 
 def row_depth(row):
@@ -444,12 +452,15 @@ def pack(spans, weight):
                 break
         else:
             tracks.append({"nets": [net], "end": x1})
-    tracks.sort(key=lambda track: -max(weight(net) for net in track["nets"]))
+    tracks.sort(key=lambda track: -max((weight(net) for net in track["nets"]), key=abs))
     return {net: number for number, track in enumerate(tracks) for net in track["nets"]}, len(tracks)
 
 
-def slots(width):
-    """Column places: the edge pins, then a grid between the pair pins."""
+def slots(width, anchor="left"):
+    """Column places: the edge pins, then a grid from the pair pin at the anchored side."""
+    if anchor == "right":
+        inner = list(range(width - PAIR_PIN, EDGE_PIN + COLUMN - 1, -COLUMN))
+        return sorted([width - EDGE_PIN] + inner)
     inner = list(range(PAIR_PIN, width - PAIR_PIN + 1, COLUMN))
     return [EDGE_PIN] + inner + [width - EDGE_PIN]
 
@@ -472,14 +483,17 @@ def free_slot(wanted, places, taken):
 # ----------------------------------------------------------------------------
 @dataclass
 class Cell:
-    """A drawn cell: its outline, pins and where its columns are."""
+    """A drawn cell: its outline, its met3 columns and where its labels are."""
     name: str
     width: int
     height: int
     columns: dict
     column_span: dict
     labels: dict
-    rows: tuple = ()
+    rows: tuple
+    bases: tuple
+    sheet: Sheet = None
+    lift: int = 0
 
 
 def plan_rows(order_n, order_p, devices, geometry):
@@ -489,20 +503,24 @@ def plan_rows(order_n, order_p, devices, geometry):
 
 
 def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), weights=None,
-              ties=None, labels=None, align="left", margin=COLUMN):
+              orders=({}, {}), ties=None, labels=None, align="left", frame=None, lift=0):
     """Draw one cell from planned rows.
 
-    pins maps a net to the edges its column must reach ("top", "bottom" or "" for a label only).
-    fixed maps a net to its column x; reserved holds x where no column may go. ties maps a net
-    to the rail that its column joins at the cell's edge (the dummy gates of the element).
+    pins maps a net to the edges its column reaches ("top", "bottom", or "" for a label only).
+    fixed maps a net to its column's x, and reserved holds x where no column may go. ties maps
+    a net to the rail that its column joins at the cell's edge. frame, when given, is another
+    cell whose rails, rows and height this one takes. orders rank the nets of each channel,
+    highest nearest the other channel and lowest farthest. lift raises the whole drawing.
     """
     row_n, row_p = rows
     fixed = dict(fixed or {})
     weights = weights or {}
     ties = ties or {}
     sheet = Sheet(layout, name)
+    if frame:
+        row_n.height, row_p.height = (row.height for row in frame.rows)
 
-    # nets that need wiring: more than one point
+    # nets with more than one point need wiring
     points = {}
     for row in rows:
         for column in row.columns():
@@ -517,10 +535,9 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
     for row in rows:
         mark(row, routed)
 
-    # x placement: rows side by side in the same span
+    # width: the wider row, or the columns it needs
     for row in rows:
         place(row, 0)
-    span = max(row.end - row.start for row in rows)
     kinds = {}
     for row in rows:
         for column in row.columns():
@@ -529,14 +546,15 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         for gate in row.gates():
             kinds.setdefault(gate.device.gate, set()).add(row.kind)
     count = sum(1 for net in routed if len(kinds.get(net, ())) == 2 or net in pins) + len(reserved)
-    needed = max(span + 2 * margin, (count + 2) * COLUMN)
+    needed = max(max(row.end - row.start for row in rows) + 2 * COLUMN, (count + 2) * COLUMN)
     if width is None:
         width = fit_width(needed)
     elif width < needed:
-        raise RuntimeError(f"{name}: {needed} nm of devices do not fit {width} nm")
+        raise RuntimeError(f"{name}: {needed} nm of devices and columns do not fit {width} nm")
     for row in rows:
-        shift = margin - row.start if align == "left" else width - margin - (row.end - row.start) - row.start
-        place(row, snap(shift))
+        span = row.end - row.start
+        start = COLUMN if align == "left" else width - COLUMN - span
+        place(row, snap(start + CONTACT // 2 + DIFF_CONTACT))
 
     # stubs of each row
     stubs = {"n": {}, "p": {}}
@@ -556,14 +574,13 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         if net in crossing:
             columns[net] = fixed[net]
             taken.append(fixed[net])
-    places = slots(width)
-    for net in sorted((net for net in crossing if net not in columns),
-                      key=lambda net: (-weights.get(net, 0), net)):
+    places = slots(width, align)
+    for net in sorted((net for net in crossing if net not in columns), key=lambda net: (-weights.get(net, 0), net)):
         xs = sorted(stubs["n"].get(net, []) + stubs["p"].get(net, []))
         columns[net] = free_slot(xs[len(xs) // 2], places, taken)
         taken.append(columns[net])
 
-    # channel spans and tracks
+    # channel tracks, heaviest nets nearest the other channel
     def points_of(kind):
         return {net: sorted(xs + ([columns[net]] if net in columns else [])) for net, xs in stubs[kind].items()}
 
@@ -571,10 +588,10 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         return {net: (xs[0] - 185, xs[-1] + 185) for net, xs in points_of(kind).items()}
 
     def upward(net):
-        return weights.get(net, 0) + (1 if net in columns and (net in stubs["p"] or "top" in pins.get(net, "")) else 0)
+        return orders[0].get(net, net in columns and (net in stubs["p"] or "top" in pins.get(net, "")))
 
     def downward(net):
-        return weights.get(net, 0) + (1 if net in columns and (net in stubs["n"] or "bottom" in pins.get(net, "")) else 0)
+        return orders[1].get(net, net in columns and (net in stubs["n"] or "bottom" in pins.get(net, "")))
 
     tracks_n, count_n = pack(spans("n"), upward)
     tracks_p, count_p = pack(spans("p"), downward)
@@ -583,10 +600,17 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
     base_n = row_depth(row_n)
     first_n = base_n + ROW_TOP + TRACK_MARGIN
     top_n = first_n + (count_n - 1) * TRACK
-    first_p = top_n + CHANNEL_GAP
-    top_p = first_p + (count_p - 1) * TRACK
-    base_p = top_p + TRACK_MARGIN + ROW_TOP
-    height = base_p + row_depth(row_p)
+    if frame:
+        base_p, height = frame.bases[1], frame.height
+        if top_n + CHANNEL_GAP + (count_p - 1) * TRACK + TRACK_MARGIN + ROW_TOP > base_p:
+            raise RuntimeError(f"{name}: channels do not fit the frame of {frame.name}")
+        top_p = base_p - ROW_TOP - TRACK_MARGIN
+        first_p = top_p - (count_p - 1) * TRACK
+    else:
+        first_p = top_n + CHANNEL_GAP
+        top_p = first_p + (count_p - 1) * TRACK
+        base_p = top_p + TRACK_MARGIN + ROW_TOP
+        height = base_p + row_depth(row_p)
 
     def track_y(kind, net):
         if kind == "n":
@@ -594,6 +618,7 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         return first_p + tracks_p[net] * TRACK
 
     # rows
+    sheet.lift = lift
     sheet.place = lambda x, y: (x, base_n + y)
     draw_row(sheet, row_n, width)
     sheet.place = lambda x, y: (x, base_p - y)
@@ -601,11 +626,10 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
     sheet.place = lambda x, y: (x, y)
 
     # stubs and tracks
-    for kind, base, sign in (("n", base_n, 1), ("p", base_p, -1)):
+    for kind, base, sign, row in (("n", base_n, 1, row_n), ("p", base_p, -1, row_p)):
+        gate_xs = {gate.x for gate in row.gates() if gate.contacted}
         for net, xs in stubs[kind].items():
             y = track_y(kind, net)
-            row = row_n if kind == "n" else row_p
-            gate_xs = {gate.x for gate in row.gates() if gate.contacted}
             for x in xs:
                 start = base + sign * (GATE_PAD[0] + 30 if x in gate_xs else -DIFF_END - CONTACT - 60)
                 sheet.box(MET1, x - STUB // 2, min(start, y), x + STUB // 2, max(start, y))
@@ -620,25 +644,17 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         ys = [track_y(kind, net) for kind in ("n", "p") if net in stubs[kind]]
         for y in ys:
             via2(sheet, x, y)
-        low_y, high_y = min(ys, default=None), max(ys, default=None)
-        if "bottom" in pins.get(net, ""):
-            low_y = 0
-        if "top" in pins.get(net, ""):
-            high_y = height
-        low_y = min(low_y, high_y) if low_y is not None else high_y
-        high_y = max(high_y, low_y) if high_y is not None else low_y
-        bottom = low_y if low_y == 0 else low_y - 165
-        top = high_y if high_y == height else high_y + 165
+        edges = pins.get(net, "")
+        bottom = -lift if "bottom" in edges else min(ys) - 165
+        top = height if "top" in edges else max(ys) + 165
         sheet.box(MET3, x - COLUMN_WIDTH // 2, bottom, x + COLUMN_WIDTH // 2, top)
         column_span[net] = (bottom, top)
 
-    # ties of dummy gate columns to the rails
+    # dummy gate columns tied to the rails
     for net, rail in ties.items():
-        x = columns[net]
-        y = RAIL_HALF if rail == "vss" else height - RAIL_HALF
-        stack(sheet, x, y, 1, 3)
+        stack(sheet, columns[net], RAIL_HALF if rail == "vss" else height - RAIL_HALF, 1, 3)
 
-    # labels, at the top end of a column or on a rail
+    # labels, at the edge end of a column or on a rail
     for port, (layer, where) in (labels or {}).items():
         if layer == MET3:
             low_y, high_y = column_span[where]
@@ -648,23 +664,55 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         else:
             sheet.text(MET1, port, width // 2, RAIL_HALF if where == "bottom" else height - RAIL_HALF)
 
+    sheet.lift = 0
     sheet.merge()
-    return Cell(name, width, height, columns, column_span, sheet.labels, rows), sheet
+    spans_final = {net: (low + lift, high + lift) for net, (low, high) in column_span.items()}
+    return Cell(name, width, height + lift, columns, spans_final, sheet.labels, rows,
+                (base_n + lift, base_p + lift), sheet, lift)
+
+
+def dummy_layout(layout, name, drawn):
+    """An end dummy: the rows of a drawn cell with every device tied to its rail."""
+    sheet = Sheet(layout, name)
+    row_n, row_p = drawn.rows
+    base_n, base_p = drawn.bases
+    sheet.place = lambda x, y: (x, base_n + y)
+    draw_row(sheet, row_n, drawn.width, tie=True)
+    sheet.place = lambda x, y: (x, base_p - y)
+    draw_row(sheet, row_p, drawn.width, tie=True)
+    sheet.place = lambda x, y: (x, y)
+    slice_rail(sheet, drawn.width, drawn.lift)
+    sheet.merge()
+    return sheet.cell
 
 
 # ----------------------------------------------------------------------------
 # The element, the initial element and the latch
 # ----------------------------------------------------------------------------
-ORDER_N = ["xn_foot", "xn_in", "xn_dummy", "xn_outn", "xp_outn", "xp_keep", "xrd_n1", "xrd_n2",
-           "xen_n_n1", "xen_n_n2", "xpre_n_n2", "xpre_n_n1", "xpre_p_n1", "xpre_p_n2", "xen_p_n2",
-           "xen_p_n1", "xp_pre"]
-ORDER_P = ["xp_head", "xp_in", "xp_dummy", "xn_outp", "xp_outp", "xn_keep", "xrd_p1", "xrd_p2",
-           "xen_n_p1", "xen_n_p2", "xpre_n_p2", "xpre_n_p1", "xpre_p_p1", "xpre_p_p2", "xen_p_p2",
-           "xen_p_p1", "xn_pre"]
+# The devices on out_n and out_p stand together at the left, under the pins
+ORDER_N = ["xn_foot", "xn_in", "xn_dummy", "xp_pre", "xp_keep", "xn_outn", "xp_outn", "xrd_n1", "xrd_n2",
+           "xen_n_n1", "xen_n_n2", "xpre_n_n2", "xpre_n_n1", "xpre_p_n1", "xpre_p_n2", "xen_p_n2", "xen_p_n1"]
+ORDER_P = ["xp_head", "xp_in", "xp_dummy", "xn_pre", "xn_keep", "xn_outp", "xp_outp", "xrd_p1", "xrd_p2",
+           "xen_n_p1", "xen_n_p2", "xpre_n_p2", "xpre_n_p1", "xpre_p_p1", "xpre_p_p2", "xen_p_p2", "xen_p_p1"]
 START = {"xn_dummy": "xn_start", "xp_dummy": "xp_start"}
 LATCH_N = ["xsync_n", "xhold_n2", "xhold_n1"]
 LATCH_P = ["xsync_p", "xhold_p2", "xhold_p1"]
 DYNAMIC = {"out_n": 3, "out_p": 3, "in_n": 2, "in_p": 2, "outb_n": 1, "outb_p": 1, "fb_n": 1, "fb_p": 1}
+# Dynamic nets next to the other channel, each beside one that switches the same way (out_n and
+# outb_p fall, out_p and outb_n rise); in_n, alone in the p channel, on its top track
+ORDER_CHANNEL_N = {"out_n": 9, "outb_p": 8, "in_p": 7, "outb_n": 6, "out_p": 5}
+ORDER_CHANNEL_P = {"out_p": 9, "outb_n": 8, "outb_p": -7, "out_n": -8, "in_n": -9}
+LATCH_CHANNEL_N = {"out_n": 9, "out_p": -9}
+LATCH_CHANNEL_P = {"out_p": 9, "out_n": -9}
+ELEMENT_EDGES = {
+    "in_n": "top", "in_p": "top", "out_n": "top", "out_p": "top", "outb_n": "top", "outb_p": "top",
+    "fb_n": "top", "fb_p": "top", "start_b": "top", "start": "bottom", "precharge": "bottom",
+    "precharge_b": "bottom", "enable": "bottom", "enable_b": "bottom", "phase_enable": "bottom",
+    "phase": "bottom", "en_n": "", "en_p": "",
+}
+LATCH_EDGES = {"out_n": "top", "out_p": "top", "static": "bottom", "static_b": "bottom"}
+# Element columns that go on into the gap, whose mirror places stay free for row B
+INTO_GAP = ["out_n", "out_p", "outb_n", "outb_p"]
 
 
 def element_devices():
@@ -677,22 +725,6 @@ def element_devices():
         sys.exit("draw_core: nora_element and nora_initial hold different devices")
     geometry = {name: max(element[name].width, initial[name].width) for name in element}
     return element, initial, geometry
-
-
-def element_pins(width, outb, fb, start_b):
-    """Pin columns of the element, as offsets from its left edge."""
-    return {
-        "in_n": EDGE_PIN, "in_p": PAIR_PIN, "out_n": width - EDGE_PIN, "out_p": width - PAIR_PIN,
-        "outb_n": outb[0], "outb_p": outb[1], "fb_n": fb[0], "fb_p": fb[1], "start_b": start_b,
-    }
-
-
-ELEMENT_EDGES = {
-    "in_n": "top", "in_p": "top", "out_n": "top bottom", "out_p": "top bottom",
-    "outb_n": "top", "outb_p": "top", "fb_n": "top", "fb_p": "top", "start_b": "top",
-    "start": "bottom", "precharge": "bottom", "precharge_b": "bottom", "enable": "bottom",
-    "enable_b": "bottom", "phase_enable": "bottom", "phase": "bottom", "en_n": "", "en_p": "",
-}
 
 
 def renamed(devices):
@@ -713,55 +745,442 @@ def element_layout(layout, name, devices, geometry, width=None, fixed=None, rese
     labels["vdd"] = (MET1, "top")
     ties = {"start": "vss", "start_b": "vdd"} if name == "nora_element" else {}
     return draw_cell(layout, name, rows, ELEMENT_EDGES, width=width, fixed=fixed, reserved=reserved,
-                     weights=DYNAMIC, ties=ties, labels=labels)
+                     weights=DYNAMIC, orders=(ORDER_CHANNEL_N, ORDER_CHANNEL_P), ties=ties, labels=labels)
 
 
-LATCH_EDGES = {"out_n": "bottom", "out_p": "bottom", "static": "top", "static_b": "top"}
-
-
-def latch_layout(layout, element):
-    """The latch, as wide as the element, its out columns under the element's."""
+def latch_layout(layout, width=None, height=None):
+    """The latch at its own height, at the top of the slice, with the slice's vss rail below it."""
     ports, devices = read_subcircuit("sync_latch")
     geometry = {name: device.width for name, device in devices.items()}
     rows = plan_rows(LATCH_N, LATCH_P, devices, geometry)
-    passing = [x for net, x in element.columns.items()
-               if net not in ("out_n", "out_p") and element.column_span[net][0] == 0]
-    fixed = {"out_n": element.columns["out_n"], "out_p": element.columns["out_p"]}
     labels = {port: (MET3, port) for port in ports if port not in ("vdd", "vss")}
-    labels["vss"] = (MET1, "bottom")
     labels["vdd"] = (MET1, "top")
-    return draw_cell(layout, "sync_latch", rows, LATCH_EDGES, width=element.width, fixed=fixed,
-                     reserved=passing, weights=DYNAMIC, labels=labels, align="right")
+    fixed = {"out_n": width - EDGE_PIN, "out_p": width - PAIR_PIN} if width else {}
+    natural = draw_cell(scratch(), "sync_latch", plan_rows(LATCH_N, LATCH_P, devices, geometry), LATCH_EDGES,
+                        width=width, fixed=fixed, orders=(LATCH_CHANNEL_N, LATCH_CHANNEL_P), align="right")
+    lift = (height or natural.height) - natural.height
+    cell = draw_cell(layout, "sync_latch", rows, LATCH_EDGES, width=natural.width, fixed=fixed,
+                     orders=(LATCH_CHANNEL_N, LATCH_CHANNEL_P), labels=labels, align="right", lift=lift)
+    slice_rail(cell.sheet, cell.width, lift)
+    cell.sheet.text(MET1, "vss", cell.width // 2, RAIL_HALF)
+    cell.sheet.merge()
+    return cell
+
+
+def slice_rail(sheet, width, lift):
+    """The slice's bottom vss rail under a lifted cell, strapped up to the cell's own vss rail."""
+    if lift:
+        draw_rail(sheet, "n", width, RAIL_HALF, 2 * RAIL_HALF)
+        sheet.box(MET1, STRAP_X, 0, STRAP_X + STRAP_M1, lift + 2 * RAIL_HALF)
+
+
+def scratch():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def plan_slice(element, geometry):
+    """Widths of element and latch, and the element's pin columns.
+
+    The in pins stand 0.7 and 1.6 um from the element's left edge, and the latch's out columns
+    as far from its right edge. Row B's outb columns come down into row A's element at the
+    mirror places of row A's outb columns, so those places stay free of columns.
+    """
+    trial = element_layout(scratch(), "nora_element", element, geometry, reserved=(-10**9,) * 2)
+    width = trial.width
+    latch_width = latch_layout(scratch()).width
+    latch_width += (2 * PAIR_PIN - width - latch_width) % COLUMN
+    pitch = width + latch_width
+    places = slots(width)
+    fixed = {"in_n": EDGE_PIN, "in_p": PAIR_PIN}
+    taken, reserved = list(fixed.values()), []
+    for net in ["outb_n", "outb_p", "out_n", "out_p", "fb_n", "fb_p", "start_b"]:
+        def allowed(x):
+            if any(abs(x - other) < COLUMN for other in taken + reserved):
+                return False
+            if net.startswith("outb"):
+                mirror = pitch - x
+                return mirror < width - COLUMN and all(abs(mirror - other) >= COLUMN for other in taken + [x])
+            if net.startswith("out"):
+                return all(abs(pitch - x - fixed[other]) >= COLUMN for other in ("outb_n", "outb_p"))
+            return True
+        fixed[net] = min((x for x in places if allowed(x)), key=lambda x: (abs(x - trial.columns[net]), x))
+        taken.append(fixed[net])
+        if net.startswith("outb"):
+            reserved.append(pitch - fixed[net])
+    second = element_layout(scratch(), "nora_element", element, geometry, width=width, fixed=fixed, reserved=reserved)
+    pins = {net: second.columns[net] for net in ELEMENT_EDGES if net in second.columns}
+    return width, latch_width, pins, reserved
+
+
+# ----------------------------------------------------------------------------
+# Ring of 16: two rows of eight slices, row B turned by 180 degrees
+# ----------------------------------------------------------------------------
+# Gap between the rows, heights above row A's inner edge
+GAP         = 3500
+LINK_N      = GAP // 2 - 350                        # n link track
+LINK_P      = LINK_N - (PAIR_PIN - EDGE_PIN)        # p link track, lower by the pins' offset
+RUN_N       = LINK_N                                # met4 run from the element to its latch, n
+RUN_P       = 450                                   # the same, p, clear of the band below
+LINK_WIDTH  = 280
+TURN        = EDGE_PIN - 350                        # loop width at the row's end
+# Feedback band on met4 below each row's inner edge
+BAND_FIRST  = 700
+BAND_WIDTH  = 300
+BAND_GAP    = 300
+# Bus region below row A, lines from the bottom edge up
+BUSES       = ["precharge", "precharge_b", "enable", "enable_b", "static_b", "static", "vdd"]
+BUS_FIRST   = 800
+BUS_PITCH   = 900
+BUS_WIDTH   = 400
+# Power straps beyond the dummies, met5 lines
+STRAP_WIDTH = 1000
+STRAPS      = {"vdd": 1500, "vss": 3000}
+MET5_PITCH  = 3200
+LABEL_INSET = 300
+ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
+
+
+@dataclass
+class Feedback:
+    dest: int
+    source: int
+    polarity: str
+    half: int
+    outb: int
+    fb: int
+    crossing: bool
+    track: int = 0
+    low: int = 0
+    high: int = 0
+    depth: int = 0
+
+    def met3(self):
+        return GAP + self.depth if self.crossing else 0
+
+    def met4(self):
+        return self.high - self.low
+
+
+class Ring:
+    """Ring geometry in core coordinates: x from the left dummy slice, y from the bottom edge."""
+
+    def __init__(self, element, latch):
+        self.element, self.latch = element, latch
+        self.pitch = element.width + latch.width
+        self.bus_height = BUS_FIRST + (len(BUSES) - 1) * BUS_PITCH + BUS_WIDTH // 2 + 500
+        self.y_inner = self.bus_height + element.height
+        self.total = 2 * self.y_inner + GAP
+        self.core = (ROW + 2) * self.pitch
+
+    def rotate(self, half, x, y):
+        return (x, y) if half == 0 else (self.core - x, self.total - y)
+
+    def at(self, index, x, y):
+        """A point of a slice (element from x = 0, latch beyond it) in core coordinates."""
+        half, slot = divmod(index, ROW)
+        return self.rotate(half, (slot + 1) * self.pitch + x, self.bus_height + y)
+
+    def column_x(self, index, net):
+        return self.at(index, self.element.columns[net], 0)[0]
+
+    def column_reach(self, index, net):
+        """Lowest and highest y of an element's column in core coordinates."""
+        low, high = self.element.column_span[net]
+        ys = [self.at(index, 0, low)[1], self.at(index, 0, high)[1]]
+        return min(ys), max(ys)
+
+    def inner(self, half):
+        return self.y_inner if half == 0 else self.total - self.y_inner
+
+    def band_y(self, half, depth):
+        return self.y_inner - depth if half == 0 else self.total - self.y_inner + depth
+
+
+def plan_feedback(ring, start_b_left):
+    """Feedback links on each row's met4 band, padded to one length. Returns (links, extras, length)."""
+    links = []
+    for dest in range(ELEMENTS):
+        for polarity in "np":
+            source = FEEDBACK_FROM[dest, polarity]
+            half = dest // ROW
+            links.append(Feedback(dest, source, polarity, half, ring.column_x(source, "outb_" + polarity),
+                                  ring.column_x(dest, "fb_" + polarity), source // ROW != half))
+    extras = [Feedback(0, 0, "start_b", 0, start_b_left, ring.column_x(0, "start_b"), False)]
+    target = max(abs(link.outb - link.fb) + (GAP + BAND_FIRST if link.crossing else 0) for link in links)
+
+    def order(link):
+        low, high = sorted((link.outb, link.fb))
+        return (not link.crossing, link.polarity, low if link.half == 0 else -high, link.dest % ROW)
+
+    while True:
+        tracks = {0: [], 1: []}
+        longest = target
+        for link in sorted(links, key=order) + extras:
+            taken = tracks[link.half]
+            for number in range(len(taken) + 1):
+                if number == len(taken):
+                    taken.append([])
+                depth = BAND_FIRST + number * BAND
+                low, high = sorted((link.outb, link.fb))
+                if link.polarity != "start_b":
+                    pad = target - (high - low) - (GAP + depth if link.crossing else 0)
+                    longest = max(longest, target - pad)
+                    if pad > 0 and link.half == 0:
+                        high += pad
+                    elif pad > 0:
+                        low -= pad
+                reach = (low - 165, high + 165)
+                if all(reach[1] + BAND_GAP <= other[0] or other[1] + BAND_GAP <= reach[0] for other in taken[number]):
+                    taken[number].append(reach)
+                    link.track, link.low, link.high, link.depth = number, low, high, depth
+                    break
+        if longest <= target:
+            return links, extras, target
+        target = longest
+
+
+def met5_places(ring, count, avoid_met5, avoid_met3):
+    """Places for met5 lines nearest the middle, clear of other met5 and of met3 columns."""
+    middle = ring.core // 2
+    chosen = []
+    for step in range(0, 2 * ring.core // 50):
+        x = middle + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+        if all(abs(x - other) >= MET5_PITCH for other in avoid_met5 + chosen) and \
+                all(abs(x - other) >= 900 for other in avoid_met3):
+            chosen.append(x)
+            if len(chosen) == count:
+                return sorted(chosen)
+    raise RuntimeError("no room for the bus trunk")
+
+
+def draw_ring(layout, cells, ring):
+    element, latch = cells["nora_element"], cells["sync_latch"]
+    pitch, total, core = ring.pitch, ring.total, ring.core
+    report = {}
+
+    # feedback plan and the ring's extent
+    straps_out = max(STRAPS.values()) + STRAP_WIDTH
+    links, extras, length = plan_feedback(ring, -straps_out - 500)
+    low = min([-straps_out - 500] + [link.low - 500 for link in links + extras])
+    high = max([core + straps_out + 500] + [link.high + 500 for link in links + extras])
+    margin = snap(max(-low, high - core))
+    extras[0].low = -margin
+    sheet = Sheet(layout, "ring16")
+    top = sheet.cell
+
+    def core_frame(x, y):
+        return x + margin, y
+
+    # instances
+    turn = db.Trans(db.Trans.R180, core, total)
+    shift = db.Trans(margin, 0)
+    for half in (0, 1):
+        rotate = turn if half else db.Trans()
+        for slot in range(ROW + 2):
+            index = half * ROW + slot - 1
+            end = slot in (0, ROW + 1)
+            body = "nora_dummy" if end else "nora_initial" if index == 0 else "nora_element"
+            beside = "sync_dummy" if end else "sync_latch"
+            for name, x in ((body, slot * pitch), (beside, slot * pitch + element.width)):
+                top.insert(db.CellInstArray(layout.cell(name).cell_index(), shift * rotate * db.Trans(x, ring.bus_height)))
+
+    bus_y = {net: BUS_FIRST + number * BUS_PITCH for number, net in enumerate(BUSES)}
+    inner = ring.y_inner
+    link_y = {"n": inner + LINK_N, "p": inner + LINK_P}
+    run_y = {"n": inner + RUN_N, "p": inner + RUN_P}
+    pins = {"n": EDGE_PIN, "p": PAIR_PIN}
+    lengths = {"link": {}, "run": {}}
+
+    for half in (0, 1):
+        sheet.place = lambda x, y, half=half: core_frame(*ring.rotate(half, x, y))
+
+        for slot in range(ROW):
+            left = (slot + 1) * pitch
+            edge = left + pitch
+            for polarity in "np":
+                pin, y = pins[polarity], link_y[polarity]
+
+                # element to its latch on met4
+                start = left + element.columns["out_" + polarity]
+                tap = edge - pin
+                rise = run_y[polarity]
+                sheet.box(MET3, start - COLUMN_WIDTH // 2, inner, start + COLUMN_WIDTH // 2, rise + 190)
+                via3(sheet, start, rise)
+                sheet.box(MET4, start, rise - BAND_WIDTH // 2, tap, rise + BAND_WIDTH // 2)
+                via3(sheet, tap, rise)
+                lengths["run"].setdefault(polarity, []).append({"met3": rise - inner, "met4": tap - start})
+
+                # latch tap to the next element's input, or the turn to row B
+                sheet.box(MET3, tap - COLUMN_WIDTH // 2, inner, tap + COLUMN_WIDTH // 2, max(y, rise) + 190)
+                via2(sheet, tap, y)
+                if slot < ROW - 1:
+                    sheet.box(MET3, edge + pin - COLUMN_WIDTH // 2, inner, edge + pin + COLUMN_WIDTH // 2, y + 165)
+                    via2(sheet, edge + pin, y)
+                    sheet.box(MET2, tap, y - LINK_WIDTH // 2, edge + pin, y + LINK_WIDTH // 2)
+                    lengths["link"].setdefault(polarity, []).append({"met3": 2 * (y - inner), "met2": 2 * pin})
+                else:
+                    back = total - y
+                    bend = tap + TURN
+                    sheet.box(MET2, tap, y - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, y + LINK_WIDTH // 2)
+                    sheet.box(MET2, bend - LINK_WIDTH // 2, y - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, back + LINK_WIDTH // 2)
+                    sheet.box(MET2, tap, back - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, back + LINK_WIDTH // 2)
+                    via2(sheet, tap, back)
+                    sheet.box(MET3, tap - COLUMN_WIDTH // 2, back - 165, tap + COLUMN_WIDTH // 2, total - inner)
+                    lengths["link"].setdefault(polarity, []).append(
+                        {"met3": (y - inner) + (total - inner - back), "met2": 2 * TURN + back - y})
+
+        # element and latch columns to the bus lines
+        ends = {}
+        for slot in range(ROW):
+            index = half * ROW + slot
+            left = (slot + 1) * pitch
+            drops = [(element.columns[net], bus) for net, bus in (
+                ("precharge", "precharge"), ("precharge_b", "precharge_b"), ("enable", "enable"),
+                ("enable_b", "enable_b"),
+                ("phase_enable", "vdd" if index in PHASE_ENABLE_VDD else "static"))]
+            drops += [(element.width + latch.columns[net], net) for net in ("static", "static_b")]
+            for x, bus in drops:
+                x += left
+                sheet.box(MET3, x - COLUMN_WIDTH // 2, bus_y[bus] - 165, x + COLUMN_WIDTH // 2, ring.bus_height)
+                via2(sheet, x, bus_y[bus])
+                ends.setdefault(bus, []).append(x)
+        for bus, xs in ends.items():
+            x0, x1 = min(xs) - 185, max(xs) + 185
+            if bus == "vdd":
+                x0, x1 = -straps_out, core + straps_out
+            sheet.box(MET2, x0, bus_y[bus] - BUS_WIDTH // 2, x1, bus_y[bus] + BUS_WIDTH // 2)
+
+        # rails out to the straps
+        for y0 in (ring.bus_height, inner - 2 * RAIL_HALF):
+            sheet.box(MET1, -straps_out, y0, 0, y0 + 2 * RAIL_HALF)
+            sheet.box(MET1, core, y0, core + straps_out, y0 + 2 * RAIL_HALF)
+
+    # power straps at both ends
+    sheet.place = core_frame
+    joins = {
+        "vdd": [(inner - RAIL_HALF, 1), (total - inner + RAIL_HALF, 1), (bus_y["vdd"], 2), (total - bus_y["vdd"], 2)],
+        "vss": [(ring.bus_height + RAIL_HALF, 1), (total - ring.bus_height - RAIL_HALF, 1)],
+    }
+    for net, distance in STRAPS.items():
+        for x in (-distance - STRAP_WIDTH // 2, core + distance + STRAP_WIDTH // 2):
+            sheet.box(MET3, x - STRAP_WIDTH // 2, 0, x + STRAP_WIDTH // 2, total)
+            for y, level in joins[net]:
+                for dx in (-250, 250):
+                    stack(sheet, x + dx, y, level, 3)
+        sheet.text(MET3, net, -distance - STRAP_WIDTH // 2, total // 2)
+
+    # feedback band; a column that stops short of its track is carried on to it
+    def land(index, net, x, y):
+        via3(sheet, x, y)
+        low, high = ring.column_reach(index, net)
+        if y - 190 < low:
+            sheet.box(MET3, x - COLUMN_WIDTH // 2, y - 190, x + COLUMN_WIDTH // 2, low + 1)
+        if y + 190 > high:
+            sheet.box(MET3, x - COLUMN_WIDTH // 2, high - 1, x + COLUMN_WIDTH // 2, y + 190)
+
+    for link in links + extras:
+        y = ring.band_y(link.half, link.depth)
+        sheet.box(MET4, link.low, y - BAND_WIDTH // 2, link.high, y + BAND_WIDTH // 2)
+        if link.polarity == "start_b":
+            land(0, "start_b", link.fb, y)
+            continue
+        land(link.dest, "fb_" + link.polarity, link.fb, y)
+        if link.crossing:
+            via3(sheet, link.outb, y)
+        else:
+            land(link.source, "outb_" + link.polarity, link.outb, y)
+        if link.crossing:
+            edge = ring.inner(1 - link.half)
+            sheet.box(MET3, link.outb - COLUMN_WIDTH // 2, min(edge, y - 190), link.outb + COLUMN_WIDTH // 2, max(edge, y + 190))
+    sheet.text(MET4, "start_pulse_b", extras[0].low + LABEL_INSET, ring.band_y(0, extras[0].depth))
+
+    # phases: row A straight down on met3, row B down on met5
+    phase_x = {}
+    for index in range(ELEMENTS):
+        x = phase_x[index] = ring.column_x(index, "phase")
+        if index < ROW:
+            sheet.box(MET3, x - COLUMN_WIDTH // 2, 0, x + COLUMN_WIDTH // 2, ring.bus_height)
+            sheet.text(MET3, f"phase{index}", x, LABEL_INSET)
+        else:
+            y = total - ring.bus_height + 900
+            sheet.box(MET3, x - COLUMN_WIDTH // 2, total - ring.bus_height, x + COLUMN_WIDTH // 2, y + 190)
+            stack(sheet, x, y, 3, 5)
+            sheet.box(MET5, x - MET5_PITCH // 4, 0, x + MET5_PITCH // 4, y)
+            sheet.text(MET5, f"phase{index}", x, LABEL_INSET + 500)
+
+    # start_pulse straight down from element 0
+    x = ring.column_x(0, "start")
+    sheet.box(MET3, x - COLUMN_WIDTH // 2, 0, x + COLUMN_WIDTH // 2, ring.bus_height)
+    sheet.text(MET3, "start_pulse", x, LABEL_INSET)
+
+    # bus trunk from the middle of the bottom edge
+    trunk_nets = BUSES[:-1]
+    offsets = [element.columns[net] for net in ("precharge", "precharge_b", "enable", "enable_b", "phase_enable", "phase")]
+    offsets += [element.width + latch.columns[net] for net in ("static", "static_b")]
+    bus_columns = [ring.at(index, x, 0)[0] for index in range(ELEMENTS) for x in offsets] + [ring.column_x(0, "start")]
+    trunk = met5_places(ring, len(trunk_nets), [phase_x[index] for index in range(ROW, ELEMENTS)], bus_columns)
+    for x, net in zip(trunk, trunk_nets):
+        y_b = total - bus_y[net]
+        for y in (bus_y[net], y_b):
+            stack(sheet, x, y, 2, 5)
+            sheet.box(MET2, x - 600, y - BUS_WIDTH // 2, x + 600, y + BUS_WIDTH // 2)
+        sheet.box(MET5, x - MET5_PITCH // 4, 0, x + MET5_PITCH // 4, y_b + 800)
+        sheet.text(MET5, net, x, LABEL_INSET + 500)
+
+    # ring nets that benches probe, on the elements' own pins
+    for index in range(ELEMENTS):
+        for port, name in ELEMENT_NETS.items():
+            layer, x, y = element.labels[port]
+            sheet.text(layer, f"{name}{index}", *ring.at(index, x, y))
+
+    sheet.merge()
+    report.update(links=links, length=length, lengths=lengths, trunk=trunk, width=core + 2 * margin)
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+def write(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     element, initial, geometry = element_devices()
+    width, latch_width, pins, reserved = plan_slice(element, geometry)
 
-    # first pass for the width, second with the pins placed
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    trial, _ = element_layout(scratch, "nora_element", element, geometry, reserved=(-10**9, -10**9))
-    width = trial.width
-    places = slots(width)
-    outb = (free_slot(width * 0.30, places, []), free_slot(width * 0.30 + COLUMN, places, []))
-    fb = (free_slot(width * 0.62, places, []), free_slot(width * 0.62 + COLUMN, places, []))
-    start_b = free_slot(width * 0.45, places, [])
-    fixed = element_pins(width, outb, fb, start_b)
-    reserved = [width - outb[0], width - outb[1]]
-
+    layout = scratch()
     cells = {}
     for name, devices in (("nora_element", element), ("nora_initial", initial)):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cells[name], _ = element_layout(layout, name, devices, geometry, width=width, fixed=fixed, reserved=reserved)
-        layout.write(str(OUT / f"{name}.gds"))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cells["sync_latch"], _ = latch_layout(layout, cells["nora_element"])
-    layout.write(str(OUT / "sync_latch.gds"))
+        cells[name] = element_layout(layout, name, devices, geometry, width=width, fixed=pins, reserved=reserved)
+    cells["sync_latch"] = latch_layout(layout, width=latch_width, height=cells["nora_element"].height)
+    dummy_layout(layout, "nora_dummy", cells["nora_element"])
+    dummy_layout(layout, "sync_dummy", cells["sync_latch"])
+    ring = Ring(cells["nora_element"], cells["sync_latch"])
+    report = draw_ring(layout, cells, ring)
+
+    for name, cell in cells.items():
+        write(layout, cell.sheet.cell, OUT / f"{name}.gds")
+    write(layout, layout.cell("ring16"), OUT / "ring16.gds")
+
+    # sizes and lengths
     for cell in cells.values():
-        print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um")
+        print(f"{cell.name:13s} {cell.width / 1000:7.2f} x {cell.height / 1000:6.2f} um")
+    print(f"{'ring16':13s} {report['width'] / 1000:7.2f} x {ring.total / 1000:6.2f} um")
+    for kind, by_polarity in report["lengths"].items():
+        for polarity, rows in sorted(by_polarity.items()):
+            for number, row in enumerate(rows):
+                layers = "  ".join(f"{layer} {value / 1000:5.2f}" for layer, value in sorted(row.items()))
+                print(f"{kind} {polarity} {number:2d}  {layers}  total {sum(row.values()) / 1000:5.2f} um")
+    for link in report["links"]:
+        print(f"feedback {link.source:2d} -> {link.dest:2d} {link.polarity}  track {link.track:2d}"
+              f"  met3 {link.met3() / 1000:5.2f}  met4 {link.met4() / 1000:6.2f}"
+              f"  total {(link.met3() + link.met4()) / 1000:6.2f} um")
 
 
 if __name__ == "__main__":

@@ -42,78 +42,4 @@ xl12 n12 p12 static static_b vdd vss sync_latch
 xl13 n13 p13 static static_b vdd vss sync_latch
 xl14 n14 p14 static static_b vdd vss sync_latch
 xl15 n15 p15 static static_b vdd vss sync_latch
-
-* Wire estimates until drawn: links one pitch, feedback three pitches
-cw_n0  n0   vss 2f
-cw_p0  p0   vss 2f
-cw_nb0  nb0  vss 5f
-cw_pb0  pb0  vss 5f
-cw_n1  n1   vss 2f
-cw_p1  p1   vss 2f
-cw_nb1  nb1  vss 5f
-cw_pb1  pb1  vss 5f
-cw_n2  n2   vss 2f
-cw_p2  p2   vss 2f
-cw_nb2  nb2  vss 5f
-cw_pb2  pb2  vss 5f
-cw_n3  n3   vss 2f
-cw_p3  p3   vss 2f
-cw_nb3  nb3  vss 5f
-cw_pb3  pb3  vss 5f
-cw_n4  n4   vss 2f
-cw_p4  p4   vss 2f
-cw_nb4  nb4  vss 5f
-cw_pb4  pb4  vss 5f
-cw_n5  n5   vss 2f
-cw_p5  p5   vss 2f
-cw_nb5  nb5  vss 5f
-cw_pb5  pb5  vss 5f
-cw_n6  n6   vss 2f
-cw_p6  p6   vss 2f
-cw_nb6  nb6  vss 5f
-cw_pb6  pb6  vss 5f
-cw_n7  n7   vss 2f
-cw_p7  p7   vss 2f
-cw_nb7  nb7  vss 5f
-cw_pb7  pb7  vss 5f
-cw_n8  n8   vss 2f
-cw_p8  p8   vss 2f
-cw_nb8  nb8  vss 5f
-cw_pb8  pb8  vss 5f
-cw_n9  n9   vss 2f
-cw_p9  p9   vss 2f
-cw_nb9  nb9  vss 5f
-cw_pb9  pb9  vss 5f
-cw_n10 n10  vss 2f
-cw_p10 p10  vss 2f
-cw_nb10 nb10 vss 5f
-cw_pb10 pb10 vss 5f
-cw_n11 n11  vss 2f
-cw_p11 p11  vss 2f
-cw_nb11 nb11 vss 5f
-cw_pb11 pb11 vss 5f
-cw_n12 n12  vss 2f
-cw_p12 p12  vss 2f
-cw_nb12 nb12 vss 5f
-cw_pb12 pb12 vss 5f
-cw_n13 n13  vss 2f
-cw_p13 p13  vss 2f
-cw_nb13 nb13 vss 5f
-cw_pb13 pb13 vss 5f
-cw_n14 n14  vss 2f
-cw_p14 p14  vss 2f
-cw_nb14 nb14 vss 5f
-cw_pb14 pb14 vss 5f
-cw_n15 n15  vss 2f
-cw_p15 p15  vss 2f
-cw_nb15 nb15 vss 5f
-cw_pb15 pb15 vss 5f
-
-* Wire estimates until drawn: buses along both rows
-cw_precharge   precharge   vss 20f
-cw_precharge_b precharge_b vss 20f
-cw_enable      enable      vss 20f
-cw_enable_b    enable_b    vss 20f
-cw_static      static      vss 20f
-cw_static_b    static_b    vss 20f
 .ends ring16
