@@ -8,7 +8,7 @@ COSIM   := $(BUILD)/snipt_cosim.vvp
 RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks layout test clean
+.PHONY: all sim blocks layout layout-png test clean
 
 all: $(COSIM)
 
@@ -37,6 +37,10 @@ blocks:
 # ----------------------------------------------------------------------------
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
+
+# Picture of the ring for the documents, doc/ring16_layout.png
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py
 
 # ----------------------------------------------------------------------------
 # Tests, sign-off and the open items
