@@ -700,8 +700,8 @@ LATCH_P = ["xsync_p", "xhold_p2", "xhold_p1"]
 DYNAMIC = {"out_n": 3, "out_p": 3, "in_n": 2, "in_p": 2, "outb_n": 1, "outb_p": 1, "fb_n": 1, "fb_p": 1}
 # Dynamic nets next to the other channel, each beside one that switches the same way (out_n and
 # outb_p fall, out_p and outb_n rise); in_n, alone in the p channel, on its top track
-ORDER_CHANNEL_N = {"out_n": 9, "outb_p": 8, "in_p": 7, "outb_n": 6, "out_p": 5}
-ORDER_CHANNEL_P = {"out_p": 9, "outb_n": 8, "outb_p": -7, "out_n": -8, "in_n": -9}
+ORDER_CHANNEL_N = {"out_n": 9, "outb_p": 8, "in_p": 7, "outb_n": 6, "out_p": 5, "foot_n": -9}
+ORDER_CHANNEL_P = {"out_p": 9, "outb_n": 8, "head_p": -6, "outb_p": -7, "out_n": -8, "in_n": -9}
 LATCH_CHANNEL_N = {"out_n": 9, "out_p": -9}
 LATCH_CHANNEL_P = {"out_p": 9, "out_n": -9}
 ELEMENT_EDGES = {
@@ -711,8 +711,11 @@ ELEMENT_EDGES = {
     "phase": "bottom", "en_n": "", "en_p": "",
 }
 LATCH_EDGES = {"out_n": "top", "out_p": "top", "static": "bottom", "static_b": "bottom"}
-# Element columns that go on into the gap, whose mirror places stay free for row B
-INTO_GAP = ["out_n", "out_p", "outb_n", "outb_p"]
+# Nets that switch the opposite way at one firing, whose columns keep APART: coupling between
+# them counts twice
+OPPOSITE = {"out_n": ("out_p", "outb_n", "in_p"), "out_p": ("out_n", "outb_p", "in_n"),
+            "outb_n": ("outb_p", "out_n"), "outb_p": ("outb_n", "out_p")}
+APART = 3 * COLUMN
 
 
 def element_devices():
@@ -799,6 +802,8 @@ def plan_slice(element, geometry):
         def allowed(x):
             if any(abs(x - other) < COLUMN for other in taken + reserved):
                 return False
+            if any(abs(x - fixed[other]) < APART for other in OPPOSITE.get(net, ()) if other in fixed):
+                return False
             if net.startswith("outb"):
                 mirror = pitch - x
                 return mirror < width - COLUMN and all(abs(mirror - other) >= COLUMN for other in taken + [x])
@@ -822,11 +827,11 @@ GAP         = 3500
 LINK_N      = GAP // 2 - 350                        # n link track
 LINK_P      = LINK_N - (PAIR_PIN - EDGE_PIN)        # p link track, lower by the pins' offset
 RUN_N       = LINK_N                                # met4 run from the element to its latch, n
-RUN_P       = 450                                   # the same, p, clear of the band below
+RUN_P       = -100                                  # the same, p, just inside row A's edge
 LINK_WIDTH  = 280
 TURN        = EDGE_PIN - 350                        # loop width at the row's end
 # Feedback band on met4 below each row's inner edge
-BAND_FIRST  = 700
+BAND_FIRST  = 1000
 BAND_WIDTH  = 300
 BAND_GAP    = 300
 # Bus region below row A, lines from the bottom edge up
@@ -1010,7 +1015,7 @@ def draw_ring(layout, cells, ring):
                 via3(sheet, start, rise)
                 sheet.box(MET4, start, rise - BAND_WIDTH // 2, tap, rise + BAND_WIDTH // 2)
                 via3(sheet, tap, rise)
-                lengths["run"].setdefault(polarity, []).append({"met3": rise - inner, "met4": tap - start})
+                lengths["run"].setdefault(polarity, []).append({"met3": max(rise - inner, 0), "met4": tap - start})
 
                 # latch tap to the next element's input, or the turn to row B
                 sheet.box(MET3, tap - COLUMN_WIDTH // 2, inner, tap + COLUMN_WIDTH // 2, max(y, rise) + 190)
