@@ -1,6 +1,7 @@
 # ============================================================================
 # draw_core.py   Layout of the NORA ring core on SKY130
 # ============================================================================
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -363,7 +364,6 @@ def place(row, start):
 
 def draw_row(sheet, row, width, tie=False):
     """Diffusion, poly, contacts, rail, tap, implants and well of one row in the local frame."""
-    well_kind = "p" if row.kind == "p" else "n"
     height = row.height
     tap_y = -height - TAP_GAP - TAP_HALF
     edge = tap_y - RAIL_HALF
@@ -408,14 +408,14 @@ def draw_row(sheet, row, width, tie=False):
                           group[-1].x + group[-1].device.length // 2, POLY_STRAP[1])
     sheet.box(NPC, row.start, NPC_BAND[0], row.end, NPC_BAND[1])
     if tie:
-        sheet.box(LI, row.start + CONTACT // 2 - half, GATE_PAD[0], row.end - CONTACT // 2 + half, GATE_PAD[1])
+        sheet.box(LI, row.start, GATE_PAD[0], row.end, GATE_PAD[1])
 
     # rail and tap
     draw_rail(sheet, row.kind, width, tap_y, -height - IMPLANT)
 
     # implants and well
     sheet.box(device_implant, 0, -height - IMPLANT, width, IMPLANT)
-    if well_kind == "p":
+    if row.kind == "p":
         sheet.box(NWELL, 0, edge, width, WELL)
     return edge
 
@@ -503,22 +503,19 @@ def plan_rows(order_n, order_p, devices, geometry):
 
 
 def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), weights=None,
-              orders=({}, {}), ties=None, labels=None, align="left", frame=None, lift=0):
+              orders=({}, {}), ties=None, labels=None, align="left", lift=0):
     """Draw one cell from planned rows.
 
     pins maps a net to the edges its column reaches ("top", "bottom", or "" for a label only).
     fixed maps a net to its column's x, and reserved holds x where no column may go. ties maps
-    a net to the rail that its column joins at the cell's edge. frame, when given, is another
-    cell whose rails, rows and height this one takes. orders rank the nets of each channel,
-    highest nearest the other channel and lowest farthest. lift raises the whole drawing.
+    a net to the rail that its column joins at the cell's edge. orders rank the nets of each
+    channel, highest nearest the other channel and lowest farthest. lift raises the whole drawing.
     """
     row_n, row_p = rows
     fixed = dict(fixed or {})
     weights = weights or {}
     ties = ties or {}
     sheet = Sheet(layout, name)
-    if frame:
-        row_n.height, row_p.height = (row.height for row in frame.rows)
 
     # nets with more than one point need wiring
     points = {}
@@ -526,8 +523,7 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
         for column in row.columns():
             if column.net != row.rail:
                 points[column.net] = points.get(column.net, 0) + 1
-        for device in dict.fromkeys(gate.device.name for gate in row.gates()):
-            gate = next(gate for gate in row.gates() if gate.device.name == device)
+        for gate in {gate.device.name: gate for gate in row.gates()}.values():
             points[gate.device.gate] = points.get(gate.device.gate, 0) + 1
     for net in pins:
         points[net] = points.get(net, 0) + 1
@@ -600,17 +596,10 @@ def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), wei
     base_n = row_depth(row_n)
     first_n = base_n + ROW_TOP + TRACK_MARGIN
     top_n = first_n + (count_n - 1) * TRACK
-    if frame:
-        base_p, height = frame.bases[1], frame.height
-        if top_n + CHANNEL_GAP + (count_p - 1) * TRACK + TRACK_MARGIN + ROW_TOP > base_p:
-            raise RuntimeError(f"{name}: channels do not fit the frame of {frame.name}")
-        top_p = base_p - ROW_TOP - TRACK_MARGIN
-        first_p = top_p - (count_p - 1) * TRACK
-    else:
-        first_p = top_n + CHANNEL_GAP
-        top_p = first_p + (count_p - 1) * TRACK
-        base_p = top_p + TRACK_MARGIN + ROW_TOP
-        height = base_p + row_depth(row_p)
+    first_p = top_n + CHANNEL_GAP
+    top_p = first_p + (count_p - 1) * TRACK
+    base_p = top_p + TRACK_MARGIN + ROW_TOP
+    height = base_p + row_depth(row_p)
 
     def track_y(kind, net):
         if kind == "n":
@@ -837,11 +826,12 @@ BAND_GAP    = 300
 # Bus region below row A, lines from the bottom edge up
 BUSES       = ["precharge", "precharge_b", "enable", "enable_b", "static_b", "static", "vdd"]
 BUS_FIRST   = 800
-BUS_PITCH   = 900
+BUS_PITCH   = 1100
 BUS_WIDTH   = 400
-# Power straps beyond the dummies, met5 lines
+# Power straps on met3 beyond the dummies, distance from the core
 STRAP_WIDTH = 1000
 STRAPS      = {"vdd": 1500, "vss": 3000}
+# Met5 lines of the bus trunk and of row B's phases, width plus spacing
 MET5_PITCH  = 3200
 LABEL_INSET = 300
 ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
@@ -946,18 +936,13 @@ def plan_feedback(ring, start_b_left):
         target = longest
 
 
-def met5_places(ring, count, avoid_met5, avoid_met3):
-    """Places for met5 lines nearest the middle, clear of other met5 and of met3 columns."""
-    middle = ring.core // 2
-    chosen = []
-    for step in range(0, 2 * ring.core // 50):
-        x = middle + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
-        if all(abs(x - other) >= MET5_PITCH for other in avoid_met5 + chosen) and \
-                all(abs(x - other) >= 900 for other in avoid_met3):
-            chosen.append(x)
-            if len(chosen) == count:
-                return sorted(chosen)
-    raise RuntimeError("no room for the bus trunk")
+def nearest_free(wanted, keep_off):
+    """The x nearest wanted, on a 50 nm grid, at least distance from each (x, distance) in keep_off."""
+    for step in range(0, 400000):
+        x = snap(wanted) + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+        if all(abs(x - other) >= distance for other, distance in keep_off):
+            return x
+    raise RuntimeError(f"no room near {wanted}")
 
 
 def draw_ring(layout, cells, ring):
@@ -997,6 +982,7 @@ def draw_ring(layout, cells, ring):
     run_y = {"n": inner + RUN_N, "p": inner + RUN_P}
     pins = {"n": EDGE_PIN, "p": PAIR_PIN}
     lengths = {"link": {}, "run": {}}
+    taps = {}
 
     for half in (0, 1):
         sheet.place = lambda x, y, half=half: core_frame(*ring.rotate(half, x, y))
@@ -1056,6 +1042,7 @@ def draw_ring(layout, cells, ring):
             if bus == "vdd":
                 x0, x1 = -straps_out, core + straps_out
             sheet.box(MET2, x0, bus_y[bus] - BUS_WIDTH // 2, x1, bus_y[bus] + BUS_WIDTH // 2)
+            taps[bus, half] = [ring.rotate(half, x, 0)[0] for x in xs]
 
         # rails out to the straps
         for y0 in (ring.bus_height, inner - 2 * RAIL_HALF):
@@ -1120,19 +1107,39 @@ def draw_ring(layout, cells, ring):
     sheet.box(MET3, x - COLUMN_WIDTH // 2, 0, x + COLUMN_WIDTH // 2, ring.bus_height)
     sheet.text(MET3, "start_pulse", x, LABEL_INSET)
 
-    # bus trunk from the middle of the bottom edge
-    trunk_nets = BUSES[:-1]
+    # bus trunk: ports in the middle of the bottom edge, a met5 line up to the middle of row B's
+    # taps and a met4 branch over row A's bus line to the middle of row A's taps
     offsets = [element.columns[net] for net in ("precharge", "precharge_b", "enable", "enable_b", "phase_enable", "phase")]
     offsets += [element.width + latch.columns[net] for net in ("static", "static_b")]
-    bus_columns = [ring.at(index, x, 0)[0] for index in range(ELEMENTS) for x in offsets] + [ring.column_x(0, "start")]
-    trunk = met5_places(ring, len(trunk_nets), [phase_x[index] for index in range(ROW, ELEMENTS)], bus_columns)
-    for x, net in zip(trunk, trunk_nets):
-        y_b = total - bus_y[net]
-        for y in (bus_y[net], y_b):
-            stack(sheet, x, y, 2, 5)
-            sheet.box(MET2, x - 600, y - BUS_WIDTH // 2, x + 600, y + BUS_WIDTH // 2)
-        sheet.box(MET5, x - MET5_PITCH // 4, 0, x + MET5_PITCH // 4, y_b + 800)
-        sheet.text(MET5, net, x, LABEL_INSET + 500)
+    columns = {half: [ring.at(index, x, 0)[0] for index in range(half * ROW, (half + 1) * ROW) for x in offsets]
+               for half in (0, 1)}
+    columns[0].append(ring.column_x(0, "start"))
+    phase_lines = [(phase_x[index], MET5_PITCH) for index in range(ROW, ELEMENTS)]
+
+    def plan(order):
+        lines, placed = list(phase_lines), {}
+        for net in order:
+            middle = {half: (min(taps[net, half]) + max(taps[net, half])) // 2 for half in (0, 1)}
+            up = nearest_free(middle[1], lines + [(x, 900) for x in columns[1]])
+            branch = nearest_free(middle[0], [(x, 900) for x in columns[0]])
+            lines.append((up, MET5_PITCH))
+            placed[net] = (up, branch, {half: max(abs(x - feed) for x in taps[net, half]) / pitch
+                                        for half, feed in ((0, branch), (1, up))})
+        return placed
+
+    # the order of placing the lines that gives the shortest farthest reach
+    trunk = min((plan(order) for order in itertools.permutations(BUSES[:-1])),
+                key=lambda placed: max(max(reach.values()) for _, _, reach in placed.values()))
+    feeds = {}
+    for net, (up, branch, reach) in trunk.items():
+        y_a, y_b = bus_y[net], total - bus_y[net]
+        sheet.box(MET5, up - MET5_PITCH // 4, 0, up + MET5_PITCH // 4, y_b + 800)
+        stack(sheet, up, y_b, 2, 5)
+        via4(sheet, up, y_a)
+        sheet.box(MET4, min(up, branch), y_a - BAND_WIDTH // 2, max(up, branch), y_a + BAND_WIDTH // 2)
+        stack(sheet, branch, y_a, 2, 4)
+        sheet.text(MET5, net, up, LABEL_INSET + 500)
+        feeds[net] = reach
 
     # ring nets that benches probe, on the elements' own pins
     for index in range(ELEMENTS):
@@ -1141,7 +1148,7 @@ def draw_ring(layout, cells, ring):
             sheet.text(layer, f"{name}{index}", *ring.at(index, x, y))
 
     sheet.merge()
-    report.update(links=links, length=length, lengths=lengths, trunk=trunk, width=core + 2 * margin)
+    report.update(links=links, length=length, lengths=lengths, feeds=feeds, width=core + 2 * margin)
     return report
 
 
@@ -1182,6 +1189,8 @@ def main():
             for number, row in enumerate(rows):
                 layers = "  ".join(f"{layer} {value / 1000:5.2f}" for layer, value in sorted(row.items()))
                 print(f"{kind} {polarity} {number:2d}  {layers}  total {sum(row.values()) / 1000:5.2f} um")
+    for net, reach in report["feeds"].items():
+        print(f"bus {net:11s} farthest tap from its feed: row A {reach[0]:4.2f}, row B {reach[1]:4.2f} slices")
     for link in report["links"]:
         print(f"feedback {link.source:2d} -> {link.dest:2d} {link.polarity}  track {link.track:2d}"
               f"  met3 {link.met3() / 1000:5.2f}  met4 {link.met4() / 1000:6.2f}"
