@@ -67,6 +67,7 @@ make test    # pytest, then signoff run on every configuration, then signoff/pen
 | spice/ | One subcircuit per block; ring16.sp and tdc_core.sp are the levels above |
 | benches/ | ngspice decks of the whole, ring and noise benches, the d_cosim wrapper, block benches in blocks/ |
 | rtl/ | Counter, sequencer and logic top |
+| layout/ | Drawing script of the element, latch and ring (GDS in build/layout, `make layout`) and of the ring's picture |
 | snipt/ | Python measurements that the benches run after ngspice |
 | tests/ | pytest tests, the logic smoke test and planted faults |
 | signoff/ | Configuration, the copy of the locked limits, and the pending list |
