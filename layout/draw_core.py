@@ -45,49 +45,60 @@ MET5  = (72, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 NPC   = (95, 20)
-TEXT  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+TEXT  = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # ----------------------------------------------------------------------------
 # Drawing rules in nm, from the kit's KLayout deck and Magic's rules
 # ----------------------------------------------------------------------------
-GRID          = 5
-FINGER_N      = 1650   # widest nFET finger
-FINGER_P      = 2200   # widest pFET finger
-CONTACT       = 170    # licon and mcon
-CONTACT_PITCH = 340
-CONTACT_GATE  = 55     # licon to gate
-DIFF_CONTACT  = 40     # diffusion around licon
-DIFF_END      = 60     # diffusion beyond licon along the finger
-DIFF_SPACE    = 270
-POLY_SPACE    = 210
-POLY_DIFF     = 75
-ENDCAP        = 130
-POLY_STRAP    = (80, 230)      # poly joining a device's fingers above the diffusion
-GATE_PAD      = (190, 540)     # poly and li1 pad of a gate contact
-GATE_CONTACT  = (280, 450)     # licon and mcon of a gate contact
-NPC_BAND      = (180, 550)
-PAD_HALF      = 135            # half width of a gate contact's poly pad
-LI_TOP        = 20             # li1 of a source or drain ends here
-STUB          = 260            # width of a met1 stub
-STUB_SPACE    = 400            # stub to stub, centre to centre
-ROW_TOP       = 550            # everything of a row stays below this
-TAP_HALF      = 170
-RAIL_HALF     = 350
-TAP_GAP       = 270            # tap to the widest finger
-TAP_INSET     = 200            # tap ends inside the nwell at the cell's sides
-STRAP_X       = 300            # met1 strap from a lifted latch down to the slice's vss rail
-STRAP_M1      = 600
-IMPLANT       = 135            # implant beyond diffusion and tap
-WELL          = 180            # nwell beyond p diffusion and n tap
-TRACK         = 420            # met2 channel pitch
-TRACK_MARGIN  = 250            # first channel track beyond a row
-CHANNEL_GAP   = 480            # n channel to p channel, so that facing stubs clear
-SEGMENT_SPACE = 150            # met2 end to end on one track
-COLUMN        = 650            # met3 column pitch
-COLUMN_WIDTH  = 330
-BAND          = 700            # met4 feedback track pitch
-EDGE_PIN      = 700            # in_n from the element's left edge, the out_n tap from the latch's right
-PAIR_PIN      = 1600           # the same for in_p and out_p
+GRID         = 5
+CONTACT      = 170     # licon and mcon
+CONTACT_STEP = 340
+CONTACT_GATE = 55      # licon to gate
+DIFF_SIDE    = 40      # diffusion beside a licon
+DIFF_END     = 60      # diffusion beyond a licon along the column
+DIFF_SPACE   = 270
+POLY_SPACE   = 210
+POLY_DIFF    = 75
+ENDCAP       = 130
+LI_WIDTH     = 170
+LI_SPACE     = 170
+LI_OVER      = 80      # li1 beyond a licon along a strap
+M1_SPACE     = 140
+M2_SPACE     = 140
+PAD          = (270, 350)   # poly pad of a gate contact
+PAD_M1       = (320, 290)   # met1 over an mcon
+VIA1_M1      = (260, 320)
+VIA1_M2      = (320, 260)
+STRAP        = (80, 230)    # poly joining fingers, beyond the diffusion edge
+IMPLANT      = 125
+WELL         = 180
+WIRE1        = 260     # met1 strip over mcons
+WIRE2        = 140     # met2 line
+
+# ----------------------------------------------------------------------------
+# Lane: one half-row, vss rail at y = 0, vdd rail at y = LANE
+# ----------------------------------------------------------------------------
+# Every half of an element is drawn in this frame: nfets hang from the band
+# edge YN towards the vss rail, pfets from YP towards the vdd rail. Gate
+# contacts of nfets sit in row R1 of the band, those of pfets in R3, and R2
+# carries the ring's links on met2.
+WN_MAX    = 1650
+WP_MAX    = 2000
+TAP_HALF  = 170
+TAP_GAP   = 270
+RAIL_HALF = 240
+BAND      = 1600
+YN        = TAP_HALF + TAP_GAP + WN_MAX
+YP        = YN + BAND
+LANE      = YP + WP_MAX + TAP_GAP + TAP_HALF
+R1        = YN + 190 + PAD[1] // 2
+R2        = YN + BAND // 2
+R3        = YP - 190 - PAD[1] // 2
+JUMPER    = (CONTACT // 2 + LI_SPACE, CONTACT // 2 + LI_SPACE + LI_WIDTH)  # li1 under a row, from its rail
+LI_FLOOR  = JUMPER[1] + LI_SPACE    # li1 of other columns stays this far from the rail
+EDGE      = 190                     # devices keep this far from a cell's side
+TAP_INSET = 200                     # taps end this far inside a cell's sides, in the n-well
+STRAP_X   = EDGE // 2               # met3 strap joining a cell's two vss rails
 
 
 def nm(text):
@@ -147,6 +158,20 @@ def read_subcircuit(name):
     return ports, devices
 
 
+def fingers(width, count):
+    """Finger widths of a device of this width split in count fingers."""
+    base = snap_down(width / count)
+    widths = [base] * count
+    for index in range((width - base * count) // GRID):
+        widths[index % count] += GRID
+    return widths
+
+
+def finger_count(device):
+    limit = WN_MAX if device.kind == "n" else WP_MAX
+    return max(1, math.ceil(device.width / limit))
+
+
 # ----------------------------------------------------------------------------
 # Shapes
 # ----------------------------------------------------------------------------
@@ -157,14 +182,13 @@ class Sheet:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.place = lambda x, y: (x, y)
-        self.lift = 0
         self.labels = {}
 
     def box(self, layer, x0, y0, x1, y1):
         (ax, ay), (bx, by) = self.place(x0, y0), self.place(x1, y1)
         if ax == bx or ay == by:
             return
-        shape = db.Box(min(ax, bx), min(ay, by) + self.lift, max(ax, bx), max(ay, by) + self.lift)
+        shape = db.Box(min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
     def centred(self, layer, x, y, width, height):
@@ -172,7 +196,6 @@ class Sheet:
 
     def text(self, layer, name, x, y):
         x, y = self.place(x, y)
-        y += self.lift
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(name, x, y))
         self.labels[name] = (layer, x, y)
 
@@ -189,29 +212,27 @@ class Sheet:
                 shapes.insert(text)
 
 
-def bridge(sheet, xs, y):
-    """Fill between via pads on one met2 track that stand closer than the met2 spacing."""
-    xs = sorted(set(xs))
-    for left, right in zip(xs, xs[1:]):
-        if right - left < 185 + 185 + 300:
-            sheet.box(MET2, left, y - 130, right, y + 130)
+def mcon(sheet, x, y, pad=PAD_M1):
+    sheet.centred(MCON, x, y, CONTACT, CONTACT)
+    sheet.centred(MET1, x, y, *pad)
 
 
-def via1(sheet, x, y):
+def via1(sheet, x, y, flat=False):
+    """Via1 with its pads; flat turns the met1 pad to lie along x."""
     sheet.centred(VIA1, x, y, 150, 150)
-    sheet.centred(MET1, x, y, 260, 320)
-    sheet.centred(MET2, x, y, 320, 260)
+    sheet.centred(MET1, x, y, *(VIA1_M1[::-1] if flat else VIA1_M1))
+    sheet.centred(MET2, x, y, *VIA1_M2)
 
 
 def via2(sheet, x, y):
     sheet.centred(VIA2, x, y, 200, 200)
     sheet.centred(MET2, x, y, 370, 280)
-    sheet.centred(MET3, x, y, COLUMN_WIDTH, 330)
+    sheet.centred(MET3, x, y, 330, 330)
 
 
 def via3(sheet, x, y):
     sheet.centred(VIA3, x, y, 200, 200)
-    sheet.centred(MET3, x, y, COLUMN_WIDTH, 380)
+    sheet.centred(MET3, x, y, 330, 380)
     sheet.centred(MET4, x, y, 330, 330)
 
 
@@ -226,544 +247,834 @@ def stack(sheet, x, y, low, high):
     steps = {1: via1, 2: via2, 3: via3, 4: via4}
     for level in range(low, high):
         steps[level](sheet, x, y)
-    for level, layer in ((2, MET2), (3, MET3)):
-        if low < level < high:
-            sheet.centred(layer, x, y, 500, 500)
+
+
+def hline(sheet, layer, x0, x1, y, width):
+    sheet.box(layer, min(x0, x1), y - width // 2, max(x0, x1), y + width - width // 2)
+
+
+def vline(sheet, layer, x, y0, y1, width):
+    sheet.box(layer, x - width // 2, min(y0, y1), x + width - width // 2, max(y0, y1))
 
 
 # ----------------------------------------------------------------------------
-# Device rows
+# Diffusion chains in the lane frame
 # ----------------------------------------------------------------------------
 @dataclass
-class Column:
-    net: str
+class Item:
+    kind: str                 # "col" or "gate"
+    net: str                  # a column's net, or a gate's net
     x: int = 0
-    height: int = 0
-    stub: bool = False
+    width: int = 0            # finger width of a gate
+    length: int = 150
+    device: str = ""
+    contacted: bool = True    # a column with licons
+    reach: int = ENDCAP       # how far a gate's poly runs into the band
+    li: str = ""              # a column's li1: "", "rail", "jumper", or "band:Y"
+    floor: int = 0            # least x
+    gap: int = 0              # room added before the item
+    paired: bool = False      # shares its x with an item of the other row
 
 
-@dataclass
-class Gate:
-    device: Device
-    width: int
-    x: int = 0
-    contacted: bool = False
+class Chain:
+    """One diffusion island of an nfet or pfet row, items left to right."""
 
+    def __init__(self, row):
+        self.row = row
+        self.items = []
 
-@dataclass
-class Row:
-    """Fingers in a local frame: diffusion below y = 0, contacts and channel above."""
-    kind: str
-    rail: str
-    islands: list = field(default_factory=list)
-    height: int = 0
-    start: int = 0
-    end: int = 0
+    def col(self, net, contacted=True, li="", floor=0):
+        self.items.append(Item("col", net, contacted=contacted, li=li, floor=floor))
+        return self.items[-1]
+
+    def gate(self, device, width, floor=0, reach=ENDCAP):
+        self.items.append(Item("gate", device.gate, width=width, length=device.length, device=device.name,
+                               floor=floor, reach=reach))
+        return self.items[-1]
+
+    def depth(self, index):
+        """Depth of a column: its deeper neighbour gate."""
+        near = [self.items[k].width for k in (index - 1, index + 1) if 0 <= k < len(self.items)]
+        return max(near)
+
+    def space(self, index):
+        """Least distance from item index - 1 to item index."""
+        item, before = self.items[index], self.items[index - 1]
+        column, gate = (before, item) if item.kind == "gate" else (item, before)
+        column_index = index - 1 if item.kind == "gate" else index
+        if not column.contacted:
+            return gate.length // 2 + POLY_SPACE // 2
+        space = gate.length // 2 + CONTACT_GATE + CONTACT // 2
+        if self.depth(column_index) > gate.width:
+            space = max(space, gate.length // 2 + CONTACT // 2 + DIFF_SIDE + POLY_DIFF)
+        return space
+
+    def lay(self, start):
+        """x of every item from start, by the spacing rules and each item's floor.
+
+        An item pushed right by its floor pulls the items before it along, up to
+        the nearest rail or series column, so that only a source region widens.
+        """
+        x = start
+        pushed = []
+        for index, item in enumerate(self.items):
+            if index:
+                x = self.items[index - 1].x + self.space(index) + item.gap
+            item.x = snap(max(x, item.floor))
+            pushed.append(item.x > snap(x) and index > 0)
+        for index in range(len(self.items) - 2, -1, -1):
+            item, after = self.items[index], self.items[index + 1]
+            if item.paired or (item.kind == "col" and (item.net in ("vdd", "vss") or not item.contacted)):
+                continue
+            wanted = snap(after.x - self.space(index + 1) - after.gap)
+            if pushed[index + 1] and wanted > item.x:
+                item.x = wanted
+                pushed[index] = True
+        return self
 
     def gates(self):
-        return [item for island in self.islands for item in island if isinstance(item, Gate)]
+        return [item for item in self.items if item.kind == "gate"]
 
     def columns(self):
-        return [item for island in self.islands for item in island if isinstance(item, Column)]
+        return [item for item in self.items if item.kind == "col"]
+
+    def left(self):
+        return self.items[0].x - CONTACT // 2 - DIFF_SIDE
+
+    def right(self):
+        return self.items[-1].x + CONTACT // 2 + DIFF_SIDE
 
 
-def fingers(device, geometry):
-    """Finger widths of a device, folded by the width that sets the geometry."""
-    limit = FINGER_N if device.kind == "n" else FINGER_P
-    count = max(1, math.ceil(geometry / limit))
-    base = snap_down(device.width / count)
-    widths = [base] * count
-    for index in range((device.width - base * count) // GRID):
-        widths[index % count] += GRID
-    return widths
+def edge_y(row, depth):
+    """y of a point depth into a row from its band edge."""
+    return YN - depth if row == "n" else YP + depth
 
 
-def chain(devices, geometry, kind, rail):
-    """Islands of shared diffusion, in the order given, each device turned to share a column."""
-    row = Row(kind, rail)
-    island = []
-    for index, device in enumerate(devices):
-        widths = fingers(device, geometry[device.name])
-        after = devices[index + 1] if index + 1 < len(devices) else None
-        last = island[-1].net if island else None
-
-        def score(ends):
-            first, second = ends
-            end = first if len(widths) % 2 == 0 else second
-            return 2 * (first == last) + (after is not None and end in (after.drain, after.source))
-
-        first, second = max(((device.source, device.drain), (device.drain, device.source)), key=score)
-        if first != last:
-            if island:
-                row.islands.append(island)
-            island = [Column(first)]
-        for number, width in enumerate(widths):
-            island.append(Gate(device, width))
-            island.append(Column(second if number % 2 == 0 else first))
-    row.islands.append(island)
-    row.height = max(gate.width for gate in row.gates())
-    for island in row.islands:
-        for index, item in enumerate(island):
-            if isinstance(item, Column):
-                item.height = max(island[k].width for k in (index - 1, index + 1) if 0 <= k < len(island))
-    return row
+def band_y(row, reach):
+    """y of a point reach into the band from a row's edge."""
+    return YN + reach if row == "n" else YP - reach
 
 
-def mark(row, routed):
-    """Columns that need a stub, and one contacted finger per device."""
-    for column in row.columns():
-        column.stub = column.net != row.rail and column.net in routed
-    for island in row.islands:
-        for index, item in enumerate(island):
-            if isinstance(item, Gate):
-                item.contacted = False
-    by_device = {}
-    for island in row.islands:
-        for index, item in enumerate(island):
-            if isinstance(item, Gate):
-                stubs = island[index - 1].stub + island[index + 1].stub
-                by_device.setdefault(item.device.name, []).append((stubs, index, item))
-    for choices in by_device.values():
-        min(choices, key=lambda choice: (choice[0], choice[1]))[2].contacted = True
+def contact_depths(row, depth, floor=True):
+    """Depths of the licons down a column; li1 keeps clear of a jumper under the row."""
+    limit = depth - DIFF_END
+    if floor:
+        limit = min(limit, (YN if row == "n" else LANE - YP) - LI_FLOOR - LI_OVER)
+    spots, top = [], DIFF_END
+    while top + CONTACT <= limit:
+        spots.append(top)
+        top += CONTACT_STEP
+    if not spots:
+        spots = [DIFF_END]
+    return spots
 
 
-def pad_half(gate):
-    return max(PAD_HALF, gate.device.length // 2) if gate.contacted else gate.device.length // 2
+def draw_chain(sheet, chain):
+    row = chain.row
+    half = CONTACT // 2 + DIFF_SIDE
+    for index, item in enumerate(chain.items):
+        if item.kind == "gate":
+            left, right = chain.items[index - 1], chain.items[index + 1]
+            sheet.box(DIFF, left.x, edge_y(row, 0), right.x, edge_y(row, item.width))
+            sheet.box(POLY, item.x - item.length // 2, edge_y(row, item.width + ENDCAP),
+                      item.x + item.length - item.length // 2, band_y(row, item.reach))
+            continue
+        depth = chain.depth(index)
+        if not item.contacted:
+            continue
+        sheet.box(DIFF, item.x - half, edge_y(row, 0), item.x + half, edge_y(row, depth))
+        spots = contact_depths(row, depth, floor=item.li != "rail")
+        for top in spots:
+            sheet.box(LICON, item.x - CONTACT // 2, edge_y(row, top), item.x + CONTACT // 2, edge_y(row, top + CONTACT))
+        low = edge_y(row, spots[-1] + CONTACT + LI_OVER)
+        high = band_y(row, LI_OVER - DIFF_END)
+        if item.li == "rail":
+            low = 0 if row == "n" else LANE
+        elif item.li == "jumper":
+            low = JUMPER[0] if row == "n" else LANE - JUMPER[0]
+        elif item.li.startswith("band:"):
+            high = int(item.li[5:])
+        vline(sheet, LI, item.x, low, high, LI_WIDTH)
 
 
-def column_to_gate(column, gate):
-    space = gate.device.length // 2 + CONTACT_GATE + CONTACT // 2
-    if gate.contacted and column.stub:
-        space = max(space, STUB_SPACE)
-    if column.height > gate.width:
-        space = max(space, CONTACT // 2 + DIFF_CONTACT + POLY_DIFF + gate.device.length // 2)
-    return space
+def strap(sheet, row, x0, x1, length=150):
+    """Poly joining fingers beyond the diffusion's band edge."""
+    sheet.box(POLY, x0 - length // 2, band_y(row, STRAP[0]), x1 + length - length // 2, band_y(row, STRAP[1]))
 
 
-def place(row, start):
-    """x of every column and finger, from start."""
+def pad(sheet, x, y, metal=False):
+    """Gate contact: poly pad, licon and li1 pad centred on (x, y)."""
+    sheet.centred(POLY, x, y, *PAD)
+    sheet.centred(LICON, x, y, CONTACT, CONTACT)
+    sheet.centred(LI, x, y, LI_WIDTH, PAD[1])
+    if metal:
+        mcon(sheet, x, y)
+
+
+def column_mcon(sheet, chain, item, depth=None):
+    """mcon and met1 pad on a column's li1, at its first licon unless told."""
+    top = DIFF_END if depth is None else depth
+    y = edge_y(chain.row, top + CONTACT // 2)
+    mcon(sheet, item.x, y, pad=(PAD_M1[1], PAD_M1[0]))
+    return y
+
+
+def lay_row(chains, start):
+    """Lay chains of one row left to right, a diffusion gap apart."""
     x = start
-    for number, island in enumerate(row.islands):
-        if number:
-            x += 2 * (CONTACT // 2 + DIFF_CONTACT) + DIFF_SPACE
-        for index, item in enumerate(island):
-            if index:
-                before = island[index - 1]
-                if isinstance(item, Gate):
-                    x = before.x + column_to_gate(before, item)
-                    if index >= 2:
-                        other = island[index - 2]
-                        x = max(x, other.x + pad_half(other) + POLY_SPACE + pad_half(item))
-                else:
-                    x = before.x + column_to_gate(item, before)
-            x = snap(x)
-            item.x = x
-    row.start = start - CONTACT // 2 - DIFF_CONTACT
-    row.end = x + CONTACT // 2 + DIFF_CONTACT
+    for chain in chains:
+        chain.lay(x)
+        x = chain.right() + DIFF_SPACE + CONTACT // 2 + DIFF_SIDE
 
 
-def draw_row(sheet, row, width, tie=False):
-    """Diffusion, poly, contacts, rail, tap, implants and well of one row in the local frame."""
-    height = row.height
-    tap_y = -height - TAP_GAP - TAP_HALF
-    edge = tap_y - RAIL_HALF
-    device_implant = NSDM if row.kind == "n" else PSDM
-    half = CONTACT // 2 + DIFF_CONTACT
-
-    # diffusion and contacts
-    for island in row.islands:
-        for index, item in enumerate(island):
-            if isinstance(item, Gate):
-                sheet.box(DIFF, island[index - 1].x, -item.width, island[index + 1].x, 0)
-                continue
-            sheet.box(DIFF, item.x - half, -item.height, item.x + half, 0)
-            top = -DIFF_END
-            bottom = top
-            while top - CONTACT >= -item.height + DIFF_END:
-                sheet.centred(LICON, item.x, top - CONTACT // 2, CONTACT, CONTACT)
-                bottom = top - CONTACT
-                top -= CONTACT_PITCH
-            rail = tie or item.net == row.rail
-            sheet.box(LI, item.x - CONTACT // 2, tap_y if rail else bottom - 80, item.x + CONTACT // 2,
-                      GATE_PAD[1] if tie else LI_TOP)
-            if item.stub and not tie:
-                sheet.centred(MCON, item.x, -DIFF_END - CONTACT // 2, CONTACT, CONTACT)
-
-    # poly
-    for island in row.islands:
-        gates = [item for item in island if isinstance(item, Gate)]
-        for gate in gates:
-            top = GATE_PAD[1] if gate.contacted else POLY_STRAP[1]
-            sheet.box(POLY, gate.x - gate.device.length // 2, -gate.width - ENDCAP, gate.x + gate.device.length // 2, top)
-            if gate.contacted:
-                sheet.box(POLY, gate.x - pad_half(gate), GATE_PAD[0], gate.x + pad_half(gate), GATE_PAD[1])
-                sheet.centred(LICON, gate.x, sum(GATE_CONTACT) // 2, CONTACT, CONTACT)
-                sheet.box(LI, gate.x - CONTACT // 2, GATE_PAD[0], gate.x + CONTACT // 2, GATE_PAD[1])
-                if not tie:
-                    sheet.centred(MCON, gate.x, sum(GATE_CONTACT) // 2, CONTACT, CONTACT)
-        for name in dict.fromkeys(gate.device.name for gate in gates):
-            group = [gate for gate in gates if gate.device.name == name]
-            if len(group) > 1:
-                sheet.box(POLY, group[0].x - group[0].device.length // 2, POLY_STRAP[0],
-                          group[-1].x + group[-1].device.length // 2, POLY_STRAP[1])
-    sheet.box(NPC, row.start, NPC_BAND[0], row.end, NPC_BAND[1])
-    if tie:
-        sheet.box(LI, row.start, GATE_PAD[0], row.end, GATE_PAD[1])
-
-    # rail and tap
-    draw_rail(sheet, row.kind, width, tap_y, -height - IMPLANT)
-
-    # implants and well
-    sheet.box(device_implant, 0, -height - IMPLANT, width, IMPLANT)
-    if row.kind == "p":
-        sheet.box(NWELL, 0, edge, width, WELL)
-    return edge
+def align(rows, pairs, start):
+    """Lay the rows so that paired items share one x (one poly, or one strip)."""
+    for pair in pairs:
+        for item in pair:
+            item.paired = True
+    for _ in range(40):
+        for chains in rows:
+            lay_row(chains, start)
+        moved = False
+        for one, two in pairs:
+            x = max(one.x, two.x)
+            for item in (one, two):
+                if item.x != x:
+                    item.floor, moved = x, True
+        if not moved:
+            return
+    raise RuntimeError("chains do not settle")
 
 
-def draw_rail(sheet, kind, width, centre, implant_edge):
-    """Met1 rail over a contacted tap, with the tap's implant out to implant_edge."""
-    sheet.box(TAP, TAP_INSET, centre - TAP_HALF, width - TAP_INSET, centre + TAP_HALF)
-    sheet.box(LI, TAP_INSET, centre - CONTACT // 2, width - TAP_INSET, centre + CONTACT // 2)
-    first = TAP_INSET + 120 + CONTACT // 2
-    for x in range(first, width - first + 1, CONTACT_PITCH):
-        sheet.centred(LICON, x, centre, CONTACT, CONTACT)
-    for x in range(first, width - first + 1, 2 * CONTACT_PITCH):
-        sheet.centred(MCON, x, centre, CONTACT, CONTACT)
-    sheet.box(MET1, 0, centre - RAIL_HALF, width, centre + RAIL_HALF)
-    sheet.box(PSDM if kind == "n" else NSDM, 0, centre - RAIL_HALF, width, implant_edge)
-
-
-def row_depth(row):
-    """Distance from the rail edge to y = 0 of the local frame."""
-    return row.height + TAP_GAP + TAP_HALF + RAIL_HALF
+def reach_to(row, y):
+    """A gate's poly reach that ends at band height y."""
+    return y - YN if row == "n" else YP - y
 
 
 # ----------------------------------------------------------------------------
-# Channel routing
+# Element halves in the lane frame
 # ----------------------------------------------------------------------------
-def pack(spans, weight):
-    """Left-edge packing of {net: (x0, x1)}; tracks ordered by weight, heaviest first."""
-    tracks = []
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for track in tracks:
-            if x0 >= track["end"] + SEGMENT_SPACE:
-                track["nets"].append(net)
-                track["end"] = x1
-                break
-        else:
-            tracks.append({"nets": [net], "end": x1})
-    tracks.sort(key=lambda track: -max((weight(net) for net in track["nets"]), key=abs))
-    return {net: number for number, track in enumerate(tracks) for net in track["nets"]}, len(tracks)
+# An n-half is a domino gate: nfet stack (foot fingers at both ends, input and
+# dummy around the out_n drain) under the precharge pfet and keeper, then the
+# output inverter on one poly, with the two NOR gates to its left. A p-half is
+# its complement. Both put their out drain at x = 0 and land their input link
+# IN_OFFSET to its left on R2, so every link between halves has one length.
+IN_OFFSET   = 430
+EN_TRACK    = 900      # en line over the stack row, from the band edge
+TIE_GAP     = 150
 
 
-def slots(width, anchor="left"):
-    """Column places: the edge pins, then a grid from the pair pin at the anchored side."""
-    if anchor == "right":
-        inner = list(range(width - PAIR_PIN, EDGE_PIN + COLUMN - 1, -COLUMN))
-        return sorted([width - EDGE_PIN] + inner)
-    inner = list(range(PAIR_PIN, width - PAIR_PIN + 1, COLUMN))
-    return [EDGE_PIN] + inner + [width - EDGE_PIN]
+@dataclass
+class Half:
+    """A drawn half: its chains, extent and pins, in the lane frame with out at x = 0."""
+    kind: str
+    chains: list
+    low: int = 0
+    high: int = 0
+    pins: dict = field(default_factory=dict)
+    shapes: list = field(default_factory=list)
 
 
-def fit_width(width):
-    """The next width at which the column grid meets the pair pins at both edges."""
-    width = max(width, 2 * PAIR_PIN)
-    return 2 * PAIR_PIN + COLUMN * math.ceil((width - 2 * PAIR_PIN) / COLUMN)
+def gate_pair(chain_n, chain_p, device_n, device_p, count=1):
+    """Append one shared-poly gate to an nfet and a pfet chain."""
+    pair = []
+    for chain, device in ((chain_n, device_n), (chain_p, device_p)):
+        for width in fingers(device.width, count):
+            pair.append(chain.gate(device, width, reach=BAND))
+    return pair
 
 
-def free_slot(wanted, places, taken):
-    free = [x for x in places if all(abs(x - other) >= COLUMN for other in taken)]
-    if not free:
-        raise RuntimeError(f"no room for a column near {wanted}")
-    return min(free, key=lambda x: (abs(x - wanted), x))
+def stack_items(chain, foot, pull, dummy, rail, inner, out):
+    """Foot fingers split to both ends, input and dummy fingers around the out drains."""
+    count = finger_count(foot)
+    widths = fingers(foot.width, count)
+    left, right = widths[:(count + 1) // 2], widths[(count + 1) // 2:]
+    pulls = [(pull, width) for width in fingers(pull.width, finger_count(pull))]
+    pulls += [(dummy, width) for width in fingers(dummy.width, finger_count(dummy))]
+    if len(pulls) % 2:
+        sys.exit(f"draw_core: {pull.name} and {dummy.name} need an even count of fingers in all")
+    first = rail if len(left) % 2 else inner
+    if not (chain.items and chain.items[-1].kind == "col" and chain.items[-1].net == first):
+        chain.col(first, li="rail" if first == rail else "jumper")
+    feet = {"left": [], "right": []}
+    for number, width in enumerate(left):
+        feet["left"].append(chain.gate(foot, width))
+        net = inner if (len(left) - number) % 2 == 1 else rail
+        chain.col(net, li="jumper" if net == inner else "rail")
+    outs, inputs, dummies = [], [], []
+    for number, (device, width) in enumerate(pulls):
+        item = chain.gate(device, width)
+        (inputs if device is pull else dummies).append(item)
+        net = out if number % 2 == 0 else inner
+        column = chain.col(net, li="jumper" if net == inner else "")
+        if net == out:
+            outs.append(column)
+    for number, width in enumerate(right):
+        feet["right"].append(chain.gate(foot, width))
+        net = rail if number % 2 == 0 else inner
+        chain.col(net, li="rail" if net == rail else "jumper")
+    return feet, inputs, dummies, outs
+
+
+def single(*devices):
+    """Width of each device, which must fit one finger (gates drawn on one poly)."""
+    for device in devices:
+        if finger_count(device) > 1:
+            sys.exit(f"draw_core: {device.name} ({device.width} nm) no longer fits one finger; "
+                     f"widen the row (WN_MAX, WP_MAX) or fold the gate")
+    return [device.width for device in devices]
+
+
+def shift(chains, dx):
+    for chain in chains:
+        for item in chain.items:
+            item.x += dx
+            if item.floor:
+                item.floor += dx
+
+
+def pin(half, name, x, y, layer=MET2):
+    half.pins[name] = (layer, x, y)
+
+
+def metal_pin(sheet, half, name, x, y):
+    """An mcon on li1 at (x, y) carried up to a met2 pad: a point the ring reaches from above."""
+    mcon(sheet, x, y)
+    via1(sheet, x, y)
+    pin(half, name, x, y)
 
 
 # ----------------------------------------------------------------------------
-# Cells with an n row, two channels and a p row
+# n-half
+# ----------------------------------------------------------------------------
+PRE_TRACK   = 600      # pre line over the opposite row, from the band edge
+LEFT_FOOT_GAP = 40     # keeps the left foot pad clear of the NOR's poly
+PAD_CLEAR   = 125      # keeps the input pad clear of the left foot's poly
+INVERTER_GAP = 200     # keeps the inverter's pad clear of the right foot's pad
+ENABLE_TRACK = 1200    # en line over the opposite row, from the band edge
+START_DEPTH = 900      # start pin of the initial element, from the band edge
+
+
+def n_half(sheet, devices, x_out, initial=False):
+    """The n-NORA half in the lane frame with its out drain at x_out."""
+    d = devices
+    single(d["xpre_n_n1"], d["xpre_n_n2"], d["xpre_n_p1"], d["xpre_n_p2"], d["xen_n_n1"], d["xen_n_n2"],
+           d["xen_n_p1"], d["xen_n_p2"], d["xn_outn"], d["xn_outp"], d["xn_pre"], d["xn_keep"])
+    half = Half("n", [])
+    n, p_nor, p_main = Chain("n"), Chain("p"), Chain("p")
+
+    # nfet row: NOR pre_n, NOR en_n turned, the stack, the inverter
+    n.col("vss", li="rail")
+    a_pre = n.gate(d["xpre_n_n1"], d["xpre_n_n1"].width, reach=BAND)
+    y_pre = n.col("pre_n", li=f"band:{R2 + LI_WIDTH // 2}")
+    b_pre = n.gate(d["xpre_n_n2"], d["xpre_n_n2"].width, reach=BAND)
+    n.col("vss", li="rail")
+    b_en = n.gate(d["xen_n_n2"], d["xen_n_n2"].width, reach=BAND)
+    y_en = n.col("en_n", li=f"band:{R2 + LI_WIDTH // 2}")
+    a_en = n.gate(d["xen_n_n1"], d["xen_n_n1"].width, reach=BAND)
+    n.col("vss", li="rail")
+    feet, inputs, dummies, outs = stack_items(n, d["xn_foot"], d["xn_in"], d["xn_dummy"], "vss", "foot_n", "out_n")
+    if len(inputs) != 1 or len(dummies) != 1 or len(feet["left"]) != 1 or len(feet["right"]) != 1:
+        sys.exit("draw_core: the n stack is drawn for one input, one dummy and two foot fingers")
+    on_n = outs[0]
+    on_n.li = f"band:{YP}"
+    for item in inputs + dummies + feet["left"] + feet["right"]:
+        item.reach = R1 - YN
+    feet["left"][0].gap = LEFT_FOOT_GAP
+    inputs[0].gap = PAD_CLEAR
+    g_n = n.gate(d["xn_outn"], d["xn_outn"].width, reach=BAND)
+    g_n.gap = INVERTER_GAP
+    out_n = n.col("outb_n", li=f"band:{YP}")
+
+    # pfet row: NOR pre_n, then NOR en_n, precharge and keeper, inverter
+    p_nor.col("vdd", li="rail")
+    a_pre_p = p_nor.gate(d["xpre_n_p1"], d["xpre_n_p1"].width, reach=BAND)
+    p_nor.col("pre_n_m", contacted=False)
+    b_pre_p = p_nor.gate(d["xpre_n_p2"], d["xpre_n_p2"].width, reach=BAND)
+    y_pre_p = p_nor.col("pre_n", li=f"band:{R2 - LI_WIDTH // 2}")
+    y_en_p = p_main.col("en_n", li=f"band:{R2 - LI_WIDTH // 2}")
+    b_en_p = p_main.gate(d["xen_n_p2"], d["xen_n_p2"].width, reach=BAND)
+    p_main.col("en_n_m", contacted=False)
+    a_en_p = p_main.gate(d["xen_n_p1"], d["xen_n_p1"].width, reach=BAND)
+    p_main.col("vdd", li="rail")
+    pre = p_main.gate(d["xn_pre"], d["xn_pre"].width, reach=YP - R3)
+    on_p = p_main.col("out_n")
+    keep = p_main.gate(d["xn_keep"], d["xn_keep"].width, reach=YP - R3)
+    p_main.col("vdd", li="rail")
+    g_p = p_main.gate(d["xn_outp"], d["xn_outp"].width, reach=BAND)
+    p_main.col("outb_n")
+
+    pairs = [(a_pre, a_pre_p), (b_pre, b_pre_p), (b_en, b_en_p), (a_en, a_en_p), (on_n, on_p), (g_n, g_p)]
+    rows = [[n], [p_nor, p_main]]
+    align(rows, pairs, 0)
+    shift([n, p_nor, p_main], x_out - on_n.x)
+    half.chains = [n, p_nor, p_main]
+    half.low = min(chain.left() for chain in half.chains) - EDGE
+    half.high = max(chain.right() for chain in half.chains) + EDGE
+    for chain in half.chains:
+        draw_chain(sheet, chain)
+    x = on_n.x
+    x_in = x - IN_OFFSET
+    inp, dummy, left, right = inputs[0], dummies[0], feet["left"][0], feet["right"][0]
+
+    # gate pads
+    pad_in = x - 340
+    pad_left = min(left.x - 25, pad_in - PAD[0] - POLY_SPACE)
+    pad_dummy = x + 340
+    pad_right = max(right.x, pad_dummy + PAD[0] + POLY_SPACE)
+    pad(sheet, pad_in, R1)
+    pad(sheet, pad_left, R1)
+    pad(sheet, pad_dummy, R1)
+    pad(sheet, pad_right, R1)
+    pad(sheet, x - 340, R3)
+    pad(sheet, keep.x, R3)
+    pad(sheet, g_n.x - 130, R2)
+    pad(sheet, b_pre.x + 125, R1)
+    pad(sheet, b_en.x - 125, R1)
+    pad(sheet, a_pre.x, R3)
+    pad(sheet, a_en.x, R3)
+
+    # fb_n between the NORs' second inputs
+    hline(sheet, LI, b_pre.x + 125, b_en.x - 125, R1, LI_WIDTH)
+    metal_pin(sheet, half, "fb_n", (b_pre.x + b_en.x) // 2, R1)
+
+    # en_n: Z of the NOR, li1 to the left foot, met1 over the pfet row to the right foot
+    hline(sheet, LI, y_en.x, y_en_p.x, R2, LI_WIDTH)
+    hline(sheet, LI, y_en.x, pad_left, R1, LI_WIDTH)
+    line = YP + ENABLE_TRACK
+    mcon(sheet, y_en_p.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    hline(sheet, MET1, y_en_p.x, pad_right, line, WIRE2)
+    mcon(sheet, pad_right, R1)
+    vline(sheet, MET1, pad_right, R1, line, WIRE1)
+    pin(half, "en_n", pad_right, (R1 + line) // 2, MET1)
+
+    # pre_n: Z of the NOR, met1 over the pfet row to the precharge pfet
+    hline(sheet, LI, y_pre.x, y_pre_p.x, R2, LI_WIDTH)
+    line = YP + PRE_TRACK
+    mcon(sheet, y_pre_p.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    hline(sheet, MET1, y_pre_p.x, x - 340, line, WIRE2)
+    mcon(sheet, x - 340, R3)
+    vline(sheet, MET1, x - 340, R3, line, WIRE1)
+
+    # input: pad to the landing, met2 up to the link on R2
+    hline(sheet, LI, x_in - CONTACT // 2, pad_in, R1, LI_WIDTH)
+    mcon(sheet, x_in, R1)
+    via1(sheet, x_in, R1)
+    vline(sheet, MET2, x_in, R1, R2 + WIRE2 // 2, WIRE2)
+    pin(half, "in_p", x_in, R2)
+
+    # output: li1 on R2 to the inverter, the link's via on the strip
+    hline(sheet, LI, x, g_n.x - 130, R2, LI_WIDTH)
+    mcon(sheet, x, R2)
+    via1(sheet, x, R2, flat=True)
+    pin(half, "out_n", x, R2)
+
+    # outb_n: keeper gate to the inverter output
+    hline(sheet, LI, keep.x, out_n.x, R3, LI_WIDTH)
+    metal_pin(sheet, half, "outb_n", out_n.x, R1)
+
+    # dummy gate to vss, or the start pin of the initial element
+    mcon(sheet, pad_dummy, R1)
+    if initial:
+        low = YN - START_DEPTH
+        vline(sheet, MET1, pad_dummy, low, R1, WIRE1)
+        via1(sheet, pad_dummy, low)
+        pin(half, "start_pulse", pad_dummy, low)
+    else:
+        vline(sheet, MET1, pad_dummy, 0, R1, WIRE1)
+
+    # bus inputs
+    metal_pin(sheet, half, "precharge", a_pre.x, R3)
+    metal_pin(sheet, half, "enable_b", a_en.x, R3)
+    half.fn = [item for item in n.columns() if item.net == "foot_n"]
+    hline(sheet, LI, min(c.x for c in half.fn), max(c.x for c in half.fn), sum(JUMPER) // 2, LI_WIDTH)
+    return half
+
+
+
+def strap_pad(sheet, row, gates, pad_x, pad_y):
+    """Poly joining fingers beyond the band edge, with a stem down to a pad."""
+    xs = [gate.x for gate in gates] + [pad_x]
+    length = gates[0].length
+    strap(sheet, row, min(xs), max(xs), length)
+    sheet.box(POLY, pad_x - 75, band_y(row, STRAP[0]), pad_x + 75, pad_y)
+    pad(sheet, pad_x, pad_y)
+
+
+# ----------------------------------------------------------------------------
+# p-half
+# ----------------------------------------------------------------------------
+NAND_SPREAD = 605      # input to input of a NAND whose pads share R1
+P_PRE_TRACK = 500
+HEAD_GAP    = 60       # keeps the right head pair clear of the dummy pad
+P_ENABLE_TRACK = 900
+
+
+def p_half(sheet, devices, x_out, initial=False):
+    """The p-NORA half in the lane frame with its out strip at x_out."""
+    d = devices
+    single(d["xpre_p_n1"], d["xpre_p_n2"], d["xpre_p_p1"], d["xpre_p_p2"], d["xen_p_n1"], d["xen_p_n2"],
+           d["xen_p_p1"], d["xen_p_p2"], d["xp_outn"], d["xp_outp"], d["xp_pre"], d["xp_keep"],
+           d["xrd_n1"], d["xrd_n2"], d["xrd_p1"], d["xrd_p2"])
+    half = Half("p", [])
+    n_nand, n_main, n_read = Chain("n"), Chain("n"), Chain("n")
+    p_nand, p_stack, p_inv, p_read = Chain("p"), Chain("p"), Chain("p"), Chain("p")
+
+    # nfet row: NAND pre_p, NAND en_p turned, precharge and keeper with the inverter, readout
+    y_pre = n_nand.col("pre_p", li=f"band:{R2 + LI_WIDTH // 2}")
+    a_pre = n_nand.gate(d["xpre_p_n1"], d["xpre_p_n1"].width, reach=BAND)
+    n_nand.col("pre_p_m", contacted=False)
+    b_pre = n_nand.gate(d["xpre_p_n2"], d["xpre_p_n2"].width, reach=BAND)
+    b_pre.gap = NAND_SPREAD - 2 * (b_pre.length // 2 + POLY_SPACE // 2)
+    shared = n_nand.col("vss", li="rail")
+    b_en = n_nand.gate(d["xen_p_n2"], d["xen_p_n2"].width, reach=BAND)
+    n_nand.col("en_p_m", contacted=False)
+    a_en = n_nand.gate(d["xen_p_n1"], d["xen_p_n1"].width, reach=BAND)
+    a_en.gap = b_pre.gap
+    y_en = n_nand.col("en_p", li=f"band:{R2 + LI_WIDTH // 2}")
+    n_main.col("vss", li="rail")
+    pre = n_main.gate(d["xp_pre"], d["xp_pre"].width, reach=R1 - YN)
+    op_n = n_main.col("out_p", li=f"band:{YP}")
+    keep = n_main.gate(d["xp_keep"], d["xp_keep"].width, reach=R1 - YN)
+    n_main.col("vss", li="rail")
+    g_n = n_main.gate(d["xp_outn"], d["xp_outn"].width, reach=BAND)
+    out_n = n_main.col("outb_p", li=f"band:{YP}")
+    y_rd = n_read.col("phase", li=f"band:{R2 + LI_WIDTH // 2}")
+    a_rd = n_read.gate(d["xrd_n1"], d["xrd_n1"].width, reach=BAND)
+    n_read.col("rd_m", contacted=False)
+    b_rd = n_read.gate(d["xrd_n2"], d["xrd_n2"].width, reach=BAND)
+    n_read.col("vss", li="rail")
+
+    # pfet row: NANDs, the stack, inverter, readout
+    p_nand.col("vdd", li="rail")
+    a_pre_p = p_nand.gate(d["xpre_p_p1"], d["xpre_p_p1"].width, reach=BAND)
+    y_pre_p = p_nand.col("pre_p", li=f"band:{R2 - LI_WIDTH // 2}")
+    b_pre_p = p_nand.gate(d["xpre_p_p2"], d["xpre_p_p2"].width, reach=BAND)
+    p_nand.col("vdd", li="rail")
+    b_en_p = p_nand.gate(d["xen_p_p2"], d["xen_p_p2"].width, reach=BAND)
+    y_en_p = p_nand.col("en_p", li=f"band:{R2 - LI_WIDTH // 2}")
+    a_en_p = p_nand.gate(d["xen_p_p1"], d["xen_p_p1"].width, reach=BAND)
+    p_nand.col("vdd", li="rail")
+    feet, inputs, dummies, outs = stack_items(p_stack, d["xp_head"], d["xp_in"], d["xp_dummy"], "vdd", "head_p", "out_p")
+    if len(outs) != 2 or len(feet["left"]) != 2 or len(feet["right"]) != 2:
+        sys.exit("draw_core: the p stack is drawn for two input, two dummy and four head fingers")
+    for item in p_stack.columns():
+        if item.net == "vdd":
+            item.li = ""
+    feet["right"][0].gap = HEAD_GAP
+    op_left, op_right = outs
+    p_inv.col("vdd", li="rail")
+    g_p = p_inv.gate(d["xp_outp"], d["xp_outp"].width, reach=BAND)
+    out_p = p_inv.col("outb_p")
+    p_read.col("vdd", li="rail")
+    a_rd_p = p_read.gate(d["xrd_p1"], d["xrd_p1"].width, reach=BAND)
+    y_rd_p = p_read.col("phase", li=f"band:{R2 - LI_WIDTH // 2}")
+    b_rd_p = p_read.gate(d["xrd_p2"], d["xrd_p2"].width, reach=BAND)
+    p_read.col("vdd", li="rail")
+
+    pairs = [(a_pre, a_pre_p), (b_pre, b_pre_p), (b_en, b_en_p), (a_en, a_en_p), (op_n, op_right),
+             (g_n, g_p), (a_rd, a_rd_p), (b_rd, b_rd_p)]
+    rows = [[n_nand, n_main, n_read], [p_nand, p_stack, p_inv, p_read]]
+    align(rows, pairs, 0)
+    half.chains = rows[0] + rows[1]
+    shift(half.chains, x_out - op_n.x)
+    half.low = min(chain.left() for chain in half.chains) - EDGE
+    half.high = max(chain.right() for chain in half.chains) + EDGE
+    for chain in half.chains:
+        draw_chain(sheet, chain)
+    x = op_n.x
+    x_in = x - IN_OFFSET
+
+    # stack: input and dummy fingers strapped over their out drains, head pairs over their vdd
+    heads_left, heads_right = feet["left"], feet["right"]
+    vdd_left = [c for c in p_stack.columns() if c.net == "vdd" and heads_left[0].x < c.x < heads_left[-1].x][0]
+    vdd_right = [c for c in p_stack.columns() if c.net == "vdd" and heads_right[0].x < c.x < heads_right[-1].x][0]
+    strap_pad(sheet, "p", inputs, op_left.x, R3)
+    strap_pad(sheet, "p", dummies, x + 340, R3)
+    strap_pad(sheet, "p", heads_left, vdd_left.x, R3)
+    strap_pad(sheet, "p", heads_right, vdd_right.x, R3)
+    for column in p_stack.columns():
+        if column.net == "vdd":
+            depth = contact_depths("p", p_stack.depth(p_stack.items.index(column)))[-1]
+            y = column_mcon(sheet, p_stack, column, depth)
+            vline(sheet, MET1, column.x, y, LANE, WIRE1)
+    hline(sheet, LI, min(c.x for c in p_stack.columns() if c.net == "head_p"),
+          max(c.x for c in p_stack.columns() if c.net == "head_p"), LANE - sum(JUMPER) // 2, LI_WIDTH)
+
+    # out_p: T of met1 over both out drains
+    y_top = column_mcon(sheet, p_stack, op_left)
+    column_mcon(sheet, p_stack, op_right)
+    hline(sheet, MET1, op_left.x, op_right.x, y_top, WIRE1)
+
+    # pads of the nfet row and the NANDs
+    pad(sheet, x - 340, R1)
+    pad(sheet, keep.x, R1)
+    pad(sheet, g_n.x - 130, R2)
+    pad(sheet, a_pre.x + 125, R1)
+    pad(sheet, a_en.x - 125, R1)
+    sheet.box(POLY, b_pre.x - b_pre.length // 2, R1 - PAD[1] // 2, b_en.x + b_en.length // 2, R1 + PAD[1] // 2)
+    pad(sheet, shared.x, R1)
+    pad(sheet, a_rd.x - 125, R3)
+    pad(sheet, b_rd.x, R1)
+
+    # NAND outputs
+    hline(sheet, LI, y_pre.x, y_pre_p.x, R2, LI_WIDTH)
+    hline(sheet, LI, y_en.x, y_en_p.x, R2, LI_WIDTH)
+    hline(sheet, LI, y_rd.x, y_rd_p.x, R2, LI_WIDTH)
+
+    # en_p: li1 to the left head pair, met1 over the nfet row to the right pair
+    hline(sheet, LI, y_en_p.x, vdd_left.x, R3, LI_WIDTH)
+    line = YN - P_ENABLE_TRACK
+    mcon(sheet, y_en.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    hline(sheet, MET1, y_en.x, vdd_right.x, line, WIRE2)
+    mcon(sheet, vdd_right.x, R3)
+    vline(sheet, MET1, vdd_right.x, line, R3, WIRE1)
+    pin(half, "en_p", vdd_right.x, (line + R1) // 2, MET1)
+
+    # pre_p: met1 over the nfet row to the precharge nfet
+    line = YN - P_PRE_TRACK
+    mcon(sheet, y_pre.x, line, pad=PAD_M1)
+    hline(sheet, MET1, y_pre.x, x - 340, line, WIRE2)
+    mcon(sheet, x - 340, R1)
+    vline(sheet, MET1, x - 340, line, R1, WIRE1)
+
+    # input: pad to the landing, met2 down to the link on R2
+    hline(sheet, LI, x_in + CONTACT // 2, op_left.x, R3, LI_WIDTH)
+    mcon(sheet, x_in, R3)
+    via1(sheet, x_in, R3)
+    vline(sheet, MET2, x_in, R2 - WIRE2 // 2, R3, WIRE2)
+    pin(half, "in_n", x_in, R2)
+
+    # output: li1 on R2 to the inverter, the link's via on the strip
+    hline(sheet, LI, x, g_n.x - 130, R2, LI_WIDTH)
+    mcon(sheet, x, R2)
+    via1(sheet, x, R2, flat=True)
+    pin(half, "out_p", x, R2)
+
+    # outb_p: keeper gate, inverter output, readout input
+    hline(sheet, LI, keep.x, out_n.x, R1, LI_WIDTH)
+    hline(sheet, LI, out_n.x, a_rd.x - 125, R3, LI_WIDTH)
+    metal_pin(sheet, half, "outb_p", out_n.x, R1)
+
+    # dummy gates to vdd, or the start pin of the initial element
+    hline(sheet, LI, x + 340, x + 420 + CONTACT // 2, R3, LI_WIDTH)
+    mcon(sheet, x + 420, R3)
+    if initial:
+        high = YP + START_DEPTH
+        vline(sheet, MET1, x + 420, R3, high, WIRE1)
+        via1(sheet, x + 420, high)
+        pin(half, "start_pulse_b", x + 420, high)
+    else:
+        vline(sheet, MET1, x + 420, R3, LANE, WIRE1)
+
+    # bus inputs and the readout
+    metal_pin(sheet, half, "precharge_b", a_pre.x + 125, R1)
+    metal_pin(sheet, half, "enable", a_en.x - 125, R1)
+    metal_pin(sheet, half, "fb_p", shared.x, R1)
+    metal_pin(sheet, half, "phase_enable", b_rd.x, R1)
+    y = column_mcon(sheet, n_read, y_rd)
+    via1(sheet, y_rd.x, y)
+    pin(half, "phase", y_rd.x, y)
+    return half
+
+# ----------------------------------------------------------------------------
+# Rails, taps, implants and well of one lane
+# ----------------------------------------------------------------------------
+def tap_row(sheet, x0, x1, y, kind):
+    """A contacted tap under a rail at height y: kind "p" ties vss, "n" ties vdd."""
+    sheet.box(TAP, x0 + TAP_INSET, y - TAP_HALF, x1 - TAP_INSET, y + TAP_HALF)
+    sheet.box(LI, x0 + TAP_INSET, y - CONTACT // 2, x1 - TAP_INSET, y + CONTACT // 2)
+    first = x0 + TAP_INSET + 120 + CONTACT // 2
+    for number, x in enumerate(range(first, x1 - TAP_INSET - 120 - CONTACT // 2 + 1, CONTACT_STEP)):
+        sheet.centred(LICON, x, y, CONTACT, CONTACT)
+        if number % 2 == 0:
+            sheet.centred(MCON, x, y, CONTACT, CONTACT)
+    sheet.box(MET1, x0, y - RAIL_HALF, x1, y + RAIL_HALF)
+
+
+def lane_base(sheet, x0, x1):
+    """Rails, taps, implants, n-well and nitride band of one lane from x0 to x1."""
+    tap_row(sheet, x0, x1, 0, "p")
+    tap_row(sheet, x0, x1, LANE, "n")
+    edge = TAP_HALF + IMPLANT + 10
+    sheet.box(PSDM, x0, -edge, x1, edge)
+    sheet.box(NSDM, x0, edge, x1, YN + IMPLANT)
+    sheet.box(PSDM, x0, YP - IMPLANT, x1, LANE - edge)
+    sheet.box(NSDM, x0, LANE - edge, x1, LANE + edge)
+    sheet.box(NWELL, x0, YP - WELL, x1, LANE + edge + 100)
+    sheet.box(NPC, x0, YN + 180, x1, YP - 180)
+
+
+# ----------------------------------------------------------------------------
+# Latch: one half beside each of the element's out drains
+# ----------------------------------------------------------------------------
+# Part A holds the devices that drive out_n (in the n-half's lane), part B those
+# that drive out_p. Each part's cross gate is fed from the other lane by one
+# met2 crossover; the two crossovers stand CROSS_APART from each other so that
+# out_n and out_p do not run side by side.
+HOLD_GAP    = 185      # keeps hold_p1's pad clear of the cross gate's pad
+STATIC_GAP  = 60       # keeps hold_n1's pad clear of the cross gate's poly
+
+
+@dataclass
+class LatchPlan:
+    part_a: int          # left end of part A, element x
+    part_b: int          # left end of part B, element x
+
+
+def latch_parts(devices, start_a, start_b):
+    """Chains of both latch parts, laid from their left ends."""
+    d = devices
+    single(*d.values())
+    n_a, p_a, n_b, p_b = Chain("n"), Chain("p"), Chain("n"), Chain("p")
+    n_a.col("vss", li="rail")
+    sync_n = n_a.gate(d["xsync_n"], d["xsync_n"].width, reach=BAND)
+    on_a = n_a.col("out_n", li=f"band:{YP}")
+    p_a.col("vdd", li="rail")
+    hold_p1 = p_a.gate(d["xhold_p1"], d["xhold_p1"].width, reach=YP - R3)
+    p_a.col("hold_p", contacted=False)
+    hold_p2 = p_a.gate(d["xhold_p2"], d["xhold_p2"].width, reach=BAND)
+    hold_p2.gap = HOLD_GAP
+    op_a = p_a.col("out_n")
+    align([[n_a], [p_a]], [(sync_n, hold_p2), (on_a, op_a)], start_a)
+    n_b.col("vss", li="rail")
+    hold_n1 = n_b.gate(d["xhold_n1"], d["xhold_n1"].width, reach=R1 - YN)
+    n_b.col("hold_n", contacted=False)
+    hold_n2 = n_b.gate(d["xhold_n2"], d["xhold_n2"].width, reach=BAND)
+    hold_n2.gap = STATIC_GAP
+    on_b = n_b.col("out_p", li=f"band:{YP}")
+    p_b.col("vdd", li="rail")
+    sync_p = p_b.gate(d["xsync_p"], d["xsync_p"].width, reach=BAND)
+    op_b = p_b.col("out_p")
+    align([[n_b], [p_b]], [(hold_n2, sync_p), (on_b, op_b)], start_b)
+    return dict(a=(n_a, p_a), b=(n_b, p_b), hold_p1=hold_p1, hold_p2=hold_p2, out_a=on_a,
+                hold_n1=hold_n1, sync_p=sync_p, out_b=on_b)
+
+
+def vss_strap(sheet, x):
+    """Join the vss rails of both lanes on met3 at x; elsewhere they meet only in the ring."""
+    sheet.place = lambda px, py: (px, py)
+    for y in (0, 2 * LANE):
+        stack(sheet, x, y, 1, 3)
+    vline(sheet, MET3, x, 0, 2 * LANE, 330)
+
+
+def lane_sheet(sheet, lane):
+    """Point the sheet at lane 0 (as drawn) or lane 1 (turned over the vdd rail)."""
+    sheet.place = (lambda x, y: (x, y)) if lane == 0 else (lambda x, y: (x, 2 * LANE - y))
+
+
+def cross_y(lane, y):
+    return y if lane == 0 else 2 * LANE - y
+
+
+def latch_cell(layout, plan, width=None):
+    """sync_latch with part A in lane 0 and part B in lane 1, in element coordinates."""
+    ports, devices = read_subcircuit("sync_latch")
+    parts = latch_parts(devices, plan.part_a, plan.part_b)
+    sheet = Sheet(layout, "sync_latch")
+    chains_a, chains_b = parts["a"], parts["b"]
+    low = min(chain.left() for chain in chains_a + chains_b) - EDGE
+    high = max(chain.right() for chain in chains_a + chains_b) + EDGE
+    pins = {}
+
+    # part A: out_n drains, cross gate out_p, hold gate static_b
+    lane_sheet(sheet, 0)
+    for chain in chains_a:
+        draw_chain(sheet, chain)
+    hold_p1, hold_p2, out_a = parts["hold_p1"], parts["hold_p2"], parts["out_a"]
+    cross_a = hold_p2.x - 125
+    pad(sheet, cross_a, R3, metal=True)
+    via1(sheet, cross_a, R3, flat=True)
+    pad(sheet, hold_p1.x - 125, R3)
+    mcon(sheet, out_a.x, R2)
+    via1(sheet, out_a.x, R2, flat=True)
+    static_b = (hold_p1.x - 125, R3)
+    mcon(sheet, *static_b)
+    via1(sheet, *static_b)
+    pins["static_b"] = (MET2, static_b[0], static_b[1])
+    pins["out_n"] = (MET2, out_a.x, R2)
+
+    # part B: out_p drains, cross gate out_n, hold gate static
+    lane_sheet(sheet, 1)
+    for chain in chains_b:
+        draw_chain(sheet, chain)
+    hold_n1, sync_p, out_b = parts["hold_n1"], parts["sync_p"], parts["out_b"]
+    cross_b = sync_p.x - 125
+    pad(sheet, cross_b, R3, metal=True)
+    via1(sheet, cross_b, R3, flat=True)
+    pad(sheet, hold_n1.x, R1, metal=True)
+    via1(sheet, hold_n1.x, R1)
+    mcon(sheet, out_b.x, R2)
+    via1(sheet, out_b.x, R2, flat=True)
+    pins["static"] = (MET2, hold_n1.x, cross_y(1, R1))
+    pins["out_p"] = (MET2, out_b.x, cross_y(1, R2))
+
+    # crossovers and the R2 pieces that join them to the drains
+    sheet.place = lambda x, y: (x, y)
+    vline(sheet, MET2, cross_a, R3, cross_y(1, R2) + WIRE2 // 2, WIRE2)
+    vline(sheet, MET2, cross_b, R2 - WIRE2 // 2, cross_y(1, R3), WIRE2)
+    hline(sheet, MET2, out_a.x, cross_b, R2, WIRE2)
+    hline(sheet, MET2, cross_a, out_b.x, cross_y(1, R2), WIRE2)
+
+    for lane in (0, 1):
+        lane_sheet(sheet, lane)
+        lane_base(sheet, low, high)
+    vss_strap(sheet, low + STRAP_X)
+    for name, (layer, x, y) in pins.items():
+        sheet.text(layer, name, x, y)
+    sheet.text(MET1, "vdd", (low + high) // 2, LANE)
+    sheet.text(MET1, "vss", (low + high) // 2, 0)
+    sheet.merge()
+    return Drawn("sync_latch", low, high, 2 * LANE, pins, sheet, dict(cross_a=cross_a, cross_b=cross_b))
+
+
+# ----------------------------------------------------------------------------
+# Element, initial element and end dummies
 # ----------------------------------------------------------------------------
 @dataclass
-class Cell:
-    """A drawn cell: its outline, its met3 columns and where its labels are."""
+class Drawn:
+    """A drawn cell: its x extent, height, pins (layer, x, y) and notable x."""
     name: str
-    width: int
+    low: int
+    high: int
     height: int
-    columns: dict
-    column_span: dict
-    labels: dict
-    rows: tuple
-    bases: tuple
-    sheet: Sheet = None
-    lift: int = 0
-
-
-def plan_rows(order_n, order_p, devices, geometry):
-    row_n = chain([devices[name] for name in order_n], geometry, "n", "vss")
-    row_p = chain([devices[name] for name in order_p], geometry, "p", "vdd")
-    return row_n, row_p
-
-
-def draw_cell(layout, name, rows, pins, width=None, fixed=None, reserved=(), weights=None,
-              orders=({}, {}), ties=None, labels=None, align="left", lift=0):
-    """Draw one cell from planned rows.
-
-    pins maps a net to the edges its column reaches ("top", "bottom", or "" for a label only).
-    fixed maps a net to its column's x, and reserved holds x where no column may go. ties maps
-    a net to the rail that its column joins at the cell's edge. orders rank the nets of each
-    channel, highest nearest the other channel and lowest farthest. lift raises the whole drawing.
-    """
-    row_n, row_p = rows
-    fixed = dict(fixed or {})
-    weights = weights or {}
-    ties = ties or {}
-    sheet = Sheet(layout, name)
-
-    # nets with more than one point need wiring
-    points = {}
-    for row in rows:
-        for column in row.columns():
-            if column.net != row.rail:
-                points[column.net] = points.get(column.net, 0) + 1
-        for gate in {gate.device.name: gate for gate in row.gates()}.values():
-            points[gate.device.gate] = points.get(gate.device.gate, 0) + 1
-    for net in pins:
-        points[net] = points.get(net, 0) + 1
-    routed = {net for net, count in points.items() if count > 1 or net in pins}
-    for row in rows:
-        mark(row, routed)
-
-    # width: the wider row, or the columns it needs
-    for row in rows:
-        place(row, 0)
-    kinds = {}
-    for row in rows:
-        for column in row.columns():
-            if column.stub:
-                kinds.setdefault(column.net, set()).add(row.kind)
-        for gate in row.gates():
-            kinds.setdefault(gate.device.gate, set()).add(row.kind)
-    count = sum(1 for net in routed if len(kinds.get(net, ())) == 2 or net in pins) + len(reserved)
-    needed = max(max(row.end - row.start for row in rows) + 2 * COLUMN, (count + 2) * COLUMN)
-    if width is None:
-        width = fit_width(needed)
-    elif width < needed:
-        raise RuntimeError(f"{name}: {needed} nm of devices and columns do not fit {width} nm")
-    for row in rows:
-        span = row.end - row.start
-        start = COLUMN if align == "left" else width - COLUMN - span
-        place(row, snap(start + CONTACT // 2 + DIFF_CONTACT))
-
-    # stubs of each row
-    stubs = {"n": {}, "p": {}}
-    for row in rows:
-        for column in row.columns():
-            if column.stub:
-                stubs[row.kind].setdefault(column.net, []).append(column.x)
-        for gate in row.gates():
-            if gate.contacted:
-                stubs[row.kind].setdefault(gate.device.gate, []).append(gate.x)
-
-    # met3 columns: nets in both rows, or with a pin
-    crossing = [net for net in routed if (net in stubs["n"] and net in stubs["p"]) or net in pins]
-    columns = {}
-    taken = list(reserved)
-    for net in sorted(fixed):
-        if net in crossing:
-            columns[net] = fixed[net]
-            taken.append(fixed[net])
-    places = slots(width, align)
-    for net in sorted((net for net in crossing if net not in columns), key=lambda net: (-weights.get(net, 0), net)):
-        xs = sorted(stubs["n"].get(net, []) + stubs["p"].get(net, []))
-        columns[net] = free_slot(xs[len(xs) // 2], places, taken)
-        taken.append(columns[net])
-
-    # channel tracks, heaviest nets nearest the other channel
-    def points_of(kind):
-        return {net: sorted(xs + ([columns[net]] if net in columns else [])) for net, xs in stubs[kind].items()}
-
-    def spans(kind):
-        return {net: (xs[0] - 185, xs[-1] + 185) for net, xs in points_of(kind).items()}
-
-    def upward(net):
-        return orders[0].get(net, net in columns and (net in stubs["p"] or "top" in pins.get(net, "")))
-
-    def downward(net):
-        return orders[1].get(net, net in columns and (net in stubs["n"] or "bottom" in pins.get(net, "")))
-
-    tracks_n, count_n = pack(spans("n"), upward)
-    tracks_p, count_p = pack(spans("p"), downward)
-
-    # heights
-    base_n = row_depth(row_n)
-    first_n = base_n + ROW_TOP + TRACK_MARGIN
-    top_n = first_n + (count_n - 1) * TRACK
-    first_p = top_n + CHANNEL_GAP
-    top_p = first_p + (count_p - 1) * TRACK
-    base_p = top_p + TRACK_MARGIN + ROW_TOP
-    height = base_p + row_depth(row_p)
-
-    def track_y(kind, net):
-        if kind == "n":
-            return top_n - tracks_n[net] * TRACK
-        return first_p + tracks_p[net] * TRACK
-
-    # rows
-    sheet.lift = lift
-    sheet.place = lambda x, y: (x, base_n + y)
-    draw_row(sheet, row_n, width)
-    sheet.place = lambda x, y: (x, base_p - y)
-    draw_row(sheet, row_p, width)
-    sheet.place = lambda x, y: (x, y)
-
-    # stubs and tracks
-    for kind, base, sign, row in (("n", base_n, 1, row_n), ("p", base_p, -1, row_p)):
-        gate_xs = {gate.x for gate in row.gates() if gate.contacted}
-        for net, xs in stubs[kind].items():
-            y = track_y(kind, net)
-            for x in xs:
-                start = base + sign * (GATE_PAD[0] + 30 if x in gate_xs else -DIFF_END - CONTACT - 60)
-                sheet.box(MET1, x - STUB // 2, min(start, y), x + STUB // 2, max(start, y))
-                via1(sheet, x, y)
-            xs = points_of(kind)[net]
-            sheet.box(MET2, xs[0], y - 70, xs[-1], y + 70)
-            bridge(sheet, xs, y)
-
-    # columns
-    column_span = {}
-    for net, x in columns.items():
-        ys = [track_y(kind, net) for kind in ("n", "p") if net in stubs[kind]]
-        for y in ys:
-            via2(sheet, x, y)
-        edges = pins.get(net, "")
-        bottom = -lift if "bottom" in edges else min(ys) - 165
-        top = height if "top" in edges else max(ys) + 165
-        sheet.box(MET3, x - COLUMN_WIDTH // 2, bottom, x + COLUMN_WIDTH // 2, top)
-        column_span[net] = (bottom, top)
-
-    # dummy gate columns tied to the rails
-    for net, rail in ties.items():
-        stack(sheet, columns[net], RAIL_HALF if rail == "vss" else height - RAIL_HALF, 1, 3)
-
-    # labels, at the edge end of a column or on a rail
-    for port, (layer, where) in (labels or {}).items():
-        if layer == MET3:
-            low_y, high_y = column_span[where]
-            edges = pins.get(where, "")
-            y = high_y - 200 if "top" in edges else low_y + 200 if "bottom" in edges else (low_y + high_y) // 2
-            sheet.text(MET3, port, columns[where], y)
-        else:
-            sheet.text(MET1, port, width // 2, RAIL_HALF if where == "bottom" else height - RAIL_HALF)
-
-    sheet.lift = 0
-    sheet.merge()
-    spans_final = {net: (low + lift, high + lift) for net, (low, high) in column_span.items()}
-    return Cell(name, width, height + lift, columns, spans_final, sheet.labels, rows,
-                (base_n + lift, base_p + lift), sheet, lift)
-
-
-def dummy_layout(layout, name, drawn):
-    """An end dummy: the rows of a drawn cell with every device tied to its rail."""
-    sheet = Sheet(layout, name)
-    row_n, row_p = drawn.rows
-    base_n, base_p = drawn.bases
-    sheet.place = lambda x, y: (x, base_n + y)
-    draw_row(sheet, row_n, drawn.width, tie=True)
-    sheet.place = lambda x, y: (x, base_p - y)
-    draw_row(sheet, row_p, drawn.width, tie=True)
-    sheet.place = lambda x, y: (x, y)
-    slice_rail(sheet, drawn.width, drawn.lift)
-    sheet.merge()
-    return sheet.cell
-
-
-# ----------------------------------------------------------------------------
-# The element, the initial element and the latch
-# ----------------------------------------------------------------------------
-# The devices on out_n and out_p stand together at the left, under the pins
-ORDER_N = ["xn_foot", "xn_in", "xn_dummy", "xp_pre", "xp_keep", "xn_outn", "xp_outn", "xrd_n1", "xrd_n2",
-           "xen_n_n1", "xen_n_n2", "xpre_n_n2", "xpre_n_n1", "xpre_p_n1", "xpre_p_n2", "xen_p_n2", "xen_p_n1"]
-ORDER_P = ["xp_head", "xp_in", "xp_dummy", "xn_pre", "xn_keep", "xn_outp", "xp_outp", "xrd_p1", "xrd_p2",
-           "xen_n_p1", "xen_n_p2", "xpre_n_p2", "xpre_n_p1", "xpre_p_p1", "xpre_p_p2", "xen_p_p2", "xen_p_p1"]
-START = {"xn_dummy": "xn_start", "xp_dummy": "xp_start"}
-LATCH_N = ["xsync_n", "xhold_n2", "xhold_n1"]
-LATCH_P = ["xsync_p", "xhold_p2", "xhold_p1"]
-DYNAMIC = {"out_n": 3, "out_p": 3, "in_n": 2, "in_p": 2, "outb_n": 1, "outb_p": 1, "fb_n": 1, "fb_p": 1}
-# Dynamic nets next to the other channel, each beside one that switches the same way (out_n and
-# outb_p fall, out_p and outb_n rise); in_n, alone in the p channel, on its top track
-ORDER_CHANNEL_N = {"out_n": 9, "outb_p": 8, "in_p": 7, "outb_n": 6, "out_p": 5, "foot_n": -9}
-ORDER_CHANNEL_P = {"out_p": 9, "outb_n": 8, "head_p": -6, "outb_p": -7, "out_n": -8, "in_n": -9}
-LATCH_CHANNEL_N = {"out_n": 9, "out_p": -9}
-LATCH_CHANNEL_P = {"out_p": 9, "out_n": -9}
-ELEMENT_EDGES = {
-    "in_n": "top", "in_p": "top", "out_n": "top", "out_p": "top", "outb_n": "top", "outb_p": "top",
-    "fb_n": "top", "fb_p": "top", "start_b": "top", "start": "bottom", "precharge": "bottom",
-    "precharge_b": "bottom", "enable": "bottom", "enable_b": "bottom", "phase_enable": "bottom",
-    "phase": "bottom", "en_n": "", "en_p": "",
-}
-LATCH_EDGES = {"out_n": "top", "out_p": "top", "static": "bottom", "static_b": "bottom"}
-# Nets that switch the opposite way at one firing, whose columns keep APART: coupling between
-# them counts twice
-OPPOSITE = {"out_n": ("out_p", "outb_n", "in_p"), "out_p": ("out_n", "outb_p", "in_n"),
-            "outb_n": ("outb_p", "out_n"), "outb_p": ("outb_n", "out_p")}
-APART = 3 * COLUMN
+    pins: dict
+    sheet: Sheet
+    marks: dict = field(default_factory=dict)
 
 
 def element_devices():
     """Devices of both elements under one naming, the start devices under the dummies' names."""
     _, element = read_subcircuit("nora_element")
     _, initial = read_subcircuit("nora_initial")
-    for dummy, start in START.items():
+    for dummy, start in (("xn_dummy", "xn_start"), ("xp_dummy", "xp_start")):
         initial[dummy] = initial.pop(start)
     if set(element) != set(initial):
         sys.exit("draw_core: nora_element and nora_initial hold different devices")
-    geometry = {name: max(element[name].width, initial[name].width) for name in element}
-    return element, initial, geometry
+    return element, initial
 
 
-def renamed(devices):
-    """The element's devices with the dummy and start gates on the nets start and start_b."""
-    out = {}
-    for name, device in devices.items():
-        gate = {"xn_dummy": "start", "xp_dummy": "start_b"}.get(name, device.gate)
-        out[name] = Device(name, device.drain, gate, device.source, device.kind, device.width, device.length)
-    return out
-
-
-def element_layout(layout, name, devices, geometry, width=None, fixed=None, reserved=()):
-    rows = plan_rows(ORDER_N, ORDER_P, renamed(devices), geometry)
-    ports, _ = read_subcircuit(name)
-    labels = {port: (MET3, {"start_pulse": "start", "start_pulse_b": "start_b"}.get(port, port))
-              for port in ports if port not in ("vdd", "vss")}
-    labels["vss"] = (MET1, "bottom")
-    labels["vdd"] = (MET1, "top")
-    ties = {"start": "vss", "start_b": "vdd"} if name == "nora_element" else {}
-    return draw_cell(layout, name, rows, ELEMENT_EDGES, width=width, fixed=fixed, reserved=reserved,
-                     weights=DYNAMIC, orders=(ORDER_CHANNEL_N, ORDER_CHANNEL_P), ties=ties, labels=labels)
-
-
-def latch_layout(layout, width=None, height=None):
-    """The latch at its own height, at the top of the slice, with the slice's vss rail below it."""
-    ports, devices = read_subcircuit("sync_latch")
-    geometry = {name: device.width for name, device in devices.items()}
-    rows = plan_rows(LATCH_N, LATCH_P, devices, geometry)
-    labels = {port: (MET3, port) for port in ports if port not in ("vdd", "vss")}
-    labels["vdd"] = (MET1, "top")
-    fixed = {"out_n": width - EDGE_PIN, "out_p": width - PAIR_PIN} if width else {}
-    natural = draw_cell(scratch(), "sync_latch", plan_rows(LATCH_N, LATCH_P, devices, geometry), LATCH_EDGES,
-                        width=width, fixed=fixed, orders=(LATCH_CHANNEL_N, LATCH_CHANNEL_P), align="right")
-    lift = (height or natural.height) - natural.height
-    cell = draw_cell(layout, "sync_latch", rows, LATCH_EDGES, width=natural.width, fixed=fixed,
-                     orders=(LATCH_CHANNEL_N, LATCH_CHANNEL_P), labels=labels, align="right", lift=lift)
-    slice_rail(cell.sheet, cell.width, lift)
-    cell.sheet.text(MET1, "vss", cell.width // 2, RAIL_HALF)
-    cell.sheet.merge()
-    return cell
-
-
-def slice_rail(sheet, width, lift):
-    """The slice's bottom vss rail under a lifted cell, strapped up to the cell's own vss rail."""
-    if lift:
-        draw_rail(sheet, "n", width, RAIL_HALF, 2 * RAIL_HALF)
-        sheet.box(MET1, STRAP_X, 0, STRAP_X + STRAP_M1, lift + 2 * RAIL_HALF)
+def element_cell(layout, name, devices, x_out, width, initial=False):
+    """An element: n-half in lane 0, p-half turned into lane 1, out drains at x_out."""
+    sheet = Sheet(layout, name)
+    lane_sheet(sheet, 0)
+    n = n_half(sheet, devices, x_out, initial)
+    lane_base(sheet, 0, width)
+    lane_sheet(sheet, 1)
+    p = p_half(sheet, devices, x_out, initial)
+    lane_base(sheet, 0, width)
+    vss_strap(sheet, STRAP_X)
+    pins = {}
+    for lane, half in ((0, n), (1, p)):
+        for net, (layer, x, y) in half.pins.items():
+            pins[net] = (layer, x, cross_y(lane, y))
+    for net, (layer, x, y) in pins.items():
+        sheet.text(layer, net, x, y)
+    sheet.text(MET1, "vss", width // 2, 0)
+    sheet.text(MET1, "vdd", width // 2, LANE)
+    sheet.merge()
+    return Drawn(name, 0, width, 2 * LANE, pins, sheet, dict(n=(n.low, n.high), p=(p.low, p.high)))
 
 
 def scratch():
@@ -772,384 +1083,24 @@ def scratch():
     return layout
 
 
-def plan_slice(element, geometry):
-    """Widths of element and latch, and the element's pin columns.
-
-    The in pins stand 0.7 and 1.6 um from the element's left edge, and the latch's out columns
-    as far from its right edge. Row B's outb columns come down into row A's element at the
-    mirror places of row A's outb columns, so those places stay free of columns.
-    """
-    trial = element_layout(scratch(), "nora_element", element, geometry, reserved=(-10**9,) * 2)
-    width = trial.width
-    latch_width = latch_layout(scratch()).width
-    latch_width += (2 * PAIR_PIN - width - latch_width) % COLUMN
-    pitch = width + latch_width
-    places = slots(width)
-    fixed = {"in_n": EDGE_PIN, "in_p": PAIR_PIN}
-    taken, reserved = list(fixed.values()), []
-    for net in ["outb_n", "outb_p", "out_n", "out_p", "fb_n", "fb_p", "start_b"]:
-        def allowed(x):
-            if any(abs(x - other) < COLUMN for other in taken + reserved):
-                return False
-            if any(abs(x - fixed[other]) < APART for other in OPPOSITE.get(net, ()) if other in fixed):
-                return False
-            if net.startswith("outb"):
-                mirror = pitch - x
-                return mirror < width - COLUMN and all(abs(mirror - other) >= COLUMN for other in taken + [x])
-            if net.startswith("out"):
-                return all(abs(pitch - x - fixed[other]) >= COLUMN for other in ("outb_n", "outb_p"))
-            return True
-        fixed[net] = min((x for x in places if allowed(x)), key=lambda x: (abs(x - trial.columns[net]), x))
-        taken.append(fixed[net])
-        if net.startswith("outb"):
-            reserved.append(pitch - fixed[net])
-    second = element_layout(scratch(), "nora_element", element, geometry, width=width, fixed=fixed, reserved=reserved)
-    pins = {net: second.columns[net] for net in ELEMENT_EDGES if net in second.columns}
-    return width, latch_width, pins, reserved
-
-
-# ----------------------------------------------------------------------------
-# Ring of 16: two rows of eight slices, row B turned by 180 degrees
-# ----------------------------------------------------------------------------
-# Gap between the rows, heights above row A's inner edge
-GAP         = 3500
-LINK_N      = GAP // 2 - 350                        # n link track
-LINK_P      = LINK_N - (PAIR_PIN - EDGE_PIN)        # p link track, lower by the pins' offset
-RUN_N       = LINK_N                                # met4 run from the element to its latch, n
-RUN_P       = -100                                  # the same, p, just inside row A's edge
-LINK_WIDTH  = 280
-TURN        = EDGE_PIN - 350                        # loop width at the row's end
-# Feedback band on met4 below each row's inner edge
-BAND_FIRST  = 1000
-BAND_WIDTH  = 300
-BAND_GAP    = 300
-# Bus region below row A, lines from the bottom edge up
-BUSES       = ["precharge", "precharge_b", "enable", "enable_b", "static_b", "static", "vdd"]
-BUS_FIRST   = 800
-BUS_PITCH   = 1100
-BUS_WIDTH   = 400
-# Power straps on met3 beyond the dummies, distance from the core
-STRAP_WIDTH = 1000
-STRAPS      = {"vdd": 1500, "vss": 3000}
-# Met5 lines of the bus trunk and of row B's phases, width plus spacing
-MET5_PITCH  = 3200
-LABEL_INSET = 300
-ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
-
-
 @dataclass
-class Feedback:
-    dest: int
-    source: int
-    polarity: str
-    half: int
-    outb: int
-    fb: int
-    crossing: bool
-    track: int = 0
-    low: int = 0
-    high: int = 0
-    depth: int = 0
-
-    def met3(self):
-        return GAP + self.depth if self.crossing else 0
-
-    def met4(self):
-        return self.high - self.low
+class Plan:
+    """Where the out drains, the latch parts and the element's sides fall."""
+    x_out: int
+    width: int
+    latch: LatchPlan
 
 
-class Ring:
-    """Ring geometry in core coordinates: x from the left dummy slice, y from the bottom edge."""
-
-    def __init__(self, element, latch):
-        self.element, self.latch = element, latch
-        self.pitch = element.width + latch.width
-        self.bus_height = BUS_FIRST + (len(BUSES) - 1) * BUS_PITCH + BUS_WIDTH // 2 + 500
-        self.y_inner = self.bus_height + element.height
-        self.total = 2 * self.y_inner + GAP
-        self.core = (ROW + 2) * self.pitch
-
-    def rotate(self, half, x, y):
-        return (x, y) if half == 0 else (self.core - x, self.total - y)
-
-    def at(self, index, x, y):
-        """A point of a slice (element from x = 0, latch beyond it) in core coordinates."""
-        half, slot = divmod(index, ROW)
-        return self.rotate(half, (slot + 1) * self.pitch + x, self.bus_height + y)
-
-    def column_x(self, index, net):
-        return self.at(index, self.element.columns[net], 0)[0]
-
-    def column_reach(self, index, net):
-        """Lowest and highest y of an element's column in core coordinates."""
-        low, high = self.element.column_span[net]
-        ys = [self.at(index, 0, low)[1], self.at(index, 0, high)[1]]
-        return min(ys), max(ys)
-
-    def inner(self, half):
-        return self.y_inner if half == 0 else self.total - self.y_inner
-
-    def band_y(self, half, depth):
-        return self.y_inner - depth if half == 0 else self.total - self.y_inner + depth
-
-
-def plan_feedback(ring, start_b_left):
-    """Feedback links on each row's met4 band, padded to one length. Returns (links, extras, length)."""
-    links = []
-    for dest in range(ELEMENTS):
-        for polarity in "np":
-            source = FEEDBACK_FROM[dest, polarity]
-            half = dest // ROW
-            links.append(Feedback(dest, source, polarity, half, ring.column_x(source, "outb_" + polarity),
-                                  ring.column_x(dest, "fb_" + polarity), source // ROW != half))
-    extras = [Feedback(0, 0, "start_b", 0, start_b_left, ring.column_x(0, "start_b"), False)]
-    target = max(abs(link.outb - link.fb) + (GAP + BAND_FIRST if link.crossing else 0) for link in links)
-
-    def order(link):
-        low, high = sorted((link.outb, link.fb))
-        return (not link.crossing, link.polarity, low if link.half == 0 else -high, link.dest % ROW)
-
-    while True:
-        tracks = {0: [], 1: []}
-        longest = target
-        for link in sorted(links, key=order) + extras:
-            taken = tracks[link.half]
-            for number in range(len(taken) + 1):
-                if number == len(taken):
-                    taken.append([])
-                depth = BAND_FIRST + number * BAND
-                low, high = sorted((link.outb, link.fb))
-                if link.polarity != "start_b":
-                    pad = target - (high - low) - (GAP + depth if link.crossing else 0)
-                    longest = max(longest, target - pad)
-                    if pad > 0 and link.half == 0:
-                        high += pad
-                    elif pad > 0:
-                        low -= pad
-                reach = (low - 165, high + 165)
-                if all(reach[1] + BAND_GAP <= other[0] or other[1] + BAND_GAP <= reach[0] for other in taken[number]):
-                    taken[number].append(reach)
-                    link.track, link.low, link.high, link.depth = number, low, high, depth
-                    break
-        if longest <= target:
-            return links, extras, target
-        target = longest
-
-
-def nearest_free(wanted, keep_off):
-    """The x nearest wanted, on a 50 nm grid, at least distance from each (x, distance) in keep_off."""
-    for step in range(0, 400000):
-        x = snap(wanted) + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
-        if all(abs(x - other) >= distance for other, distance in keep_off):
-            return x
-    raise RuntimeError(f"no room near {wanted}")
-
-
-def draw_ring(layout, cells, ring):
-    element, latch = cells["nora_element"], cells["sync_latch"]
-    pitch, total, core = ring.pitch, ring.total, ring.core
-    report = {}
-
-    # feedback plan and the ring's extent
-    straps_out = max(STRAPS.values()) + STRAP_WIDTH
-    links, extras, length = plan_feedback(ring, -straps_out - 500)
-    low = min([-straps_out - 500] + [link.low - 500 for link in links + extras])
-    high = max([core + straps_out + 500] + [link.high + 500 for link in links + extras])
-    margin = snap(max(-low, high - core))
-    extras[0].low = -margin
-    sheet = Sheet(layout, "ring16")
-    top = sheet.cell
-
-    def core_frame(x, y):
-        return x + margin, y
-
-    # instances
-    turn = db.Trans(db.Trans.R180, core, total)
-    shift = db.Trans(margin, 0)
-    for half in (0, 1):
-        rotate = turn if half else db.Trans()
-        for slot in range(ROW + 2):
-            index = half * ROW + slot - 1
-            end = slot in (0, ROW + 1)
-            body = "nora_dummy" if end else "nora_initial" if index == 0 else "nora_element"
-            beside = "sync_dummy" if end else "sync_latch"
-            for name, x in ((body, slot * pitch), (beside, slot * pitch + element.width)):
-                top.insert(db.CellInstArray(layout.cell(name).cell_index(), shift * rotate * db.Trans(x, ring.bus_height)))
-
-    bus_y = {net: BUS_FIRST + number * BUS_PITCH for number, net in enumerate(BUSES)}
-    inner = ring.y_inner
-    link_y = {"n": inner + LINK_N, "p": inner + LINK_P}
-    run_y = {"n": inner + RUN_N, "p": inner + RUN_P}
-    pins = {"n": EDGE_PIN, "p": PAIR_PIN}
-    lengths = {"link": {}, "run": {}}
-    taps = {}
-
-    for half in (0, 1):
-        sheet.place = lambda x, y, half=half: core_frame(*ring.rotate(half, x, y))
-
-        for slot in range(ROW):
-            left = (slot + 1) * pitch
-            edge = left + pitch
-            for polarity in "np":
-                pin, y = pins[polarity], link_y[polarity]
-
-                # element to its latch on met4
-                start = left + element.columns["out_" + polarity]
-                tap = edge - pin
-                rise = run_y[polarity]
-                sheet.box(MET3, start - COLUMN_WIDTH // 2, inner, start + COLUMN_WIDTH // 2, rise + 190)
-                via3(sheet, start, rise)
-                sheet.box(MET4, start, rise - BAND_WIDTH // 2, tap, rise + BAND_WIDTH // 2)
-                via3(sheet, tap, rise)
-                lengths["run"].setdefault(polarity, []).append({"met3": max(rise - inner, 0), "met4": tap - start})
-
-                # latch tap to the next element's input, or the turn to row B
-                sheet.box(MET3, tap - COLUMN_WIDTH // 2, inner, tap + COLUMN_WIDTH // 2, max(y, rise) + 190)
-                via2(sheet, tap, y)
-                if slot < ROW - 1:
-                    sheet.box(MET3, edge + pin - COLUMN_WIDTH // 2, inner, edge + pin + COLUMN_WIDTH // 2, y + 165)
-                    via2(sheet, edge + pin, y)
-                    sheet.box(MET2, tap, y - LINK_WIDTH // 2, edge + pin, y + LINK_WIDTH // 2)
-                    lengths["link"].setdefault(polarity, []).append({"met3": 2 * (y - inner), "met2": 2 * pin})
-                else:
-                    back = total - y
-                    bend = tap + TURN
-                    sheet.box(MET2, tap, y - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, y + LINK_WIDTH // 2)
-                    sheet.box(MET2, bend - LINK_WIDTH // 2, y - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, back + LINK_WIDTH // 2)
-                    sheet.box(MET2, tap, back - LINK_WIDTH // 2, bend + LINK_WIDTH // 2, back + LINK_WIDTH // 2)
-                    via2(sheet, tap, back)
-                    sheet.box(MET3, tap - COLUMN_WIDTH // 2, back - 165, tap + COLUMN_WIDTH // 2, total - inner)
-                    lengths["link"].setdefault(polarity, []).append(
-                        {"met3": (y - inner) + (total - inner - back), "met2": 2 * TURN + back - y})
-
-        # element and latch columns to the bus lines
-        ends = {}
-        for slot in range(ROW):
-            index = half * ROW + slot
-            left = (slot + 1) * pitch
-            drops = [(element.columns[net], bus) for net, bus in (
-                ("precharge", "precharge"), ("precharge_b", "precharge_b"), ("enable", "enable"),
-                ("enable_b", "enable_b"),
-                ("phase_enable", "vdd" if index in PHASE_ENABLE_VDD else "static"))]
-            drops += [(element.width + latch.columns[net], net) for net in ("static", "static_b")]
-            for x, bus in drops:
-                x += left
-                sheet.box(MET3, x - COLUMN_WIDTH // 2, bus_y[bus] - 165, x + COLUMN_WIDTH // 2, ring.bus_height)
-                via2(sheet, x, bus_y[bus])
-                ends.setdefault(bus, []).append(x)
-        for bus, xs in ends.items():
-            x0, x1 = min(xs) - 185, max(xs) + 185
-            if bus == "vdd":
-                x0, x1 = -straps_out, core + straps_out
-            sheet.box(MET2, x0, bus_y[bus] - BUS_WIDTH // 2, x1, bus_y[bus] + BUS_WIDTH // 2)
-            taps[bus, half] = [ring.rotate(half, x, 0)[0] for x in xs]
-
-        # rails out to the straps
-        for y0 in (ring.bus_height, inner - 2 * RAIL_HALF):
-            sheet.box(MET1, -straps_out, y0, 0, y0 + 2 * RAIL_HALF)
-            sheet.box(MET1, core, y0, core + straps_out, y0 + 2 * RAIL_HALF)
-
-    # power straps at both ends
-    sheet.place = core_frame
-    joins = {
-        "vdd": [(inner - RAIL_HALF, 1), (total - inner + RAIL_HALF, 1), (bus_y["vdd"], 2), (total - bus_y["vdd"], 2)],
-        "vss": [(ring.bus_height + RAIL_HALF, 1), (total - ring.bus_height - RAIL_HALF, 1)],
-    }
-    for net, distance in STRAPS.items():
-        for x in (-distance - STRAP_WIDTH // 2, core + distance + STRAP_WIDTH // 2):
-            sheet.box(MET3, x - STRAP_WIDTH // 2, 0, x + STRAP_WIDTH // 2, total)
-            for y, level in joins[net]:
-                for dx in (-250, 250):
-                    stack(sheet, x + dx, y, level, 3)
-        sheet.text(MET3, net, -distance - STRAP_WIDTH // 2, total // 2)
-
-    # feedback band; a column that stops short of its track is carried on to it
-    def land(index, net, x, y):
-        via3(sheet, x, y)
-        low, high = ring.column_reach(index, net)
-        if y - 190 < low:
-            sheet.box(MET3, x - COLUMN_WIDTH // 2, y - 190, x + COLUMN_WIDTH // 2, low + 1)
-        if y + 190 > high:
-            sheet.box(MET3, x - COLUMN_WIDTH // 2, high - 1, x + COLUMN_WIDTH // 2, y + 190)
-
-    for link in links + extras:
-        y = ring.band_y(link.half, link.depth)
-        sheet.box(MET4, link.low, y - BAND_WIDTH // 2, link.high, y + BAND_WIDTH // 2)
-        if link.polarity == "start_b":
-            land(0, "start_b", link.fb, y)
-            continue
-        land(link.dest, "fb_" + link.polarity, link.fb, y)
-        if link.crossing:
-            via3(sheet, link.outb, y)
-        else:
-            land(link.source, "outb_" + link.polarity, link.outb, y)
-        if link.crossing:
-            edge = ring.inner(1 - link.half)
-            sheet.box(MET3, link.outb - COLUMN_WIDTH // 2, min(edge, y - 190), link.outb + COLUMN_WIDTH // 2, max(edge, y + 190))
-    sheet.text(MET4, "start_pulse_b", extras[0].low + LABEL_INSET, ring.band_y(0, extras[0].depth))
-
-    # phases: row A straight down on met3, row B down on met5
-    phase_x = {}
-    for index in range(ELEMENTS):
-        x = phase_x[index] = ring.column_x(index, "phase")
-        if index < ROW:
-            sheet.box(MET3, x - COLUMN_WIDTH // 2, 0, x + COLUMN_WIDTH // 2, ring.bus_height)
-            sheet.text(MET3, f"phase{index}", x, LABEL_INSET)
-        else:
-            y = total - ring.bus_height + 900
-            sheet.box(MET3, x - COLUMN_WIDTH // 2, total - ring.bus_height, x + COLUMN_WIDTH // 2, y + 190)
-            stack(sheet, x, y, 3, 5)
-            sheet.box(MET5, x - MET5_PITCH // 4, 0, x + MET5_PITCH // 4, y)
-            sheet.text(MET5, f"phase{index}", x, LABEL_INSET + 500)
-
-    # start_pulse straight down from element 0
-    x = ring.column_x(0, "start")
-    sheet.box(MET3, x - COLUMN_WIDTH // 2, 0, x + COLUMN_WIDTH // 2, ring.bus_height)
-    sheet.text(MET3, "start_pulse", x, LABEL_INSET)
-
-    # bus trunk: ports in the middle of the bottom edge, a met5 line up to the middle of row B's
-    # taps and a met4 branch over row A's bus line to the middle of row A's taps
-    offsets = [element.columns[net] for net in ("precharge", "precharge_b", "enable", "enable_b", "phase_enable", "phase")]
-    offsets += [element.width + latch.columns[net] for net in ("static", "static_b")]
-    columns = {half: [ring.at(index, x, 0)[0] for index in range(half * ROW, (half + 1) * ROW) for x in offsets]
-               for half in (0, 1)}
-    columns[0].append(ring.column_x(0, "start"))
-    phase_lines = [(phase_x[index], MET5_PITCH) for index in range(ROW, ELEMENTS)]
-
-    def plan(order):
-        lines, placed = list(phase_lines), {}
-        for net in order:
-            middle = {half: (min(taps[net, half]) + max(taps[net, half])) // 2 for half in (0, 1)}
-            up = nearest_free(middle[1], lines + [(x, 900) for x in columns[1]])
-            branch = nearest_free(middle[0], [(x, 900) for x in columns[0]])
-            lines.append((up, MET5_PITCH))
-            placed[net] = (up, branch, {half: max(abs(x - feed) for x in taps[net, half]) / pitch
-                                        for half, feed in ((0, branch), (1, up))})
-        return placed
-
-    # the order of placing the lines that gives the shortest farthest reach
-    trunk = min((plan(order) for order in itertools.permutations(BUSES[:-1])),
-                key=lambda placed: max(max(reach.values()) for _, _, reach in placed.values()))
-    feeds = {}
-    for net, (up, branch, reach) in trunk.items():
-        y_a, y_b = bus_y[net], total - bus_y[net]
-        sheet.box(MET5, up - MET5_PITCH // 4, 0, up + MET5_PITCH // 4, y_b + 800)
-        stack(sheet, up, y_b, 2, 5)
-        via4(sheet, up, y_a)
-        sheet.box(MET4, min(up, branch), y_a - BAND_WIDTH // 2, max(up, branch), y_a + BAND_WIDTH // 2)
-        stack(sheet, branch, y_a, 2, 4)
-        sheet.text(MET5, net, up, LABEL_INSET + 500)
-        feeds[net] = reach
-
-    # ring nets that benches probe, on the elements' own pins
-    for index in range(ELEMENTS):
-        for port, name in ELEMENT_NETS.items():
-            layer, x, y = element.labels[port]
-            sheet.text(layer, f"{name}{index}", *ring.at(index, x, y))
-
-    sheet.merge()
-    report.update(links=links, length=length, lengths=lengths, feeds=feeds, width=core + 2 * margin)
-    return report
+def plan_element(element):
+    """The out drains as far left as the p-half needs, the latch parts right of both halves."""
+    sheet = Sheet(scratch(), "trial")
+    n, p = n_half(sheet, element, 0), p_half(sheet, element, 0)
+    x_out = -min(n.low, p.low)
+    first = DIFF_SPACE + CONTACT // 2 + DIFF_SIDE - EDGE
+    latch = LatchPlan(x_out + n.high + first, x_out + p.high + first)
+    trial = latch_cell(scratch(), latch)
+    width = max(x_out + n.high, x_out + p.high, trial.high)
+    return Plan(x_out, width, latch)
 
 
 # ----------------------------------------------------------------------------
@@ -1163,38 +1114,17 @@ def write(layout, cell, path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    element, initial, geometry = element_devices()
-    width, latch_width, pins, reserved = plan_slice(element, geometry)
-
+    element, initial = element_devices()
+    plan = plan_element(element)
     layout = scratch()
-    cells = {}
-    for name, devices in (("nora_element", element), ("nora_initial", initial)):
-        cells[name] = element_layout(layout, name, devices, geometry, width=width, fixed=pins, reserved=reserved)
-    cells["sync_latch"] = latch_layout(layout, width=latch_width, height=cells["nora_element"].height)
-    dummy_layout(layout, "nora_dummy", cells["nora_element"])
-    dummy_layout(layout, "sync_dummy", cells["sync_latch"])
-    ring = Ring(cells["nora_element"], cells["sync_latch"])
-    report = draw_ring(layout, cells, ring)
-
+    cells = {
+        "nora_element": element_cell(layout, "nora_element", element, plan.x_out, plan.width),
+        "nora_initial": element_cell(layout, "nora_initial", initial, plan.x_out, plan.width, initial=True),
+        "sync_latch": latch_cell(layout, plan.latch),
+    }
     for name, cell in cells.items():
         write(layout, cell.sheet.cell, OUT / f"{name}.gds")
-    write(layout, layout.cell("ring16"), OUT / "ring16.gds")
-
-    # sizes and lengths
-    for cell in cells.values():
-        print(f"{cell.name:13s} {cell.width / 1000:7.2f} x {cell.height / 1000:6.2f} um")
-    print(f"{'ring16':13s} {report['width'] / 1000:7.2f} x {ring.total / 1000:6.2f} um")
-    for kind, by_polarity in report["lengths"].items():
-        for polarity, rows in sorted(by_polarity.items()):
-            for number, row in enumerate(rows):
-                layers = "  ".join(f"{layer} {value / 1000:5.2f}" for layer, value in sorted(row.items()))
-                print(f"{kind} {polarity} {number:2d}  {layers}  total {sum(row.values()) / 1000:5.2f} um")
-    for net, reach in report["feeds"].items():
-        print(f"bus {net:11s} farthest tap from its feed: row A {reach[0]:4.2f}, row B {reach[1]:4.2f} slices")
-    for link in report["links"]:
-        print(f"feedback {link.source:2d} -> {link.dest:2d} {link.polarity}  track {link.track:2d}"
-              f"  met3 {link.met3() / 1000:5.2f}  met4 {link.met4() / 1000:6.2f}"
-              f"  total {(link.met3() + link.met4()) / 1000:6.2f} um")
+        print(f"{name:13s} {(cell.high - cell.low) / 1000:6.2f} x {cell.height / 1000:6.2f} um")
 
 
 if __name__ == "__main__":
