@@ -98,7 +98,6 @@ JUMPER    = (CONTACT // 2 + LI_SPACE, CONTACT // 2 + LI_SPACE + LI_WIDTH)  # li1
 LI_FLOOR  = JUMPER[1] + LI_SPACE    # li1 of other columns stays this far from the rail
 EDGE      = 190                     # devices keep this far from a cell's side
 TAP_INSET = 200                     # taps end this far inside a cell's sides, in the n-well
-STRAP_X   = EDGE // 2               # met3 strap joining a cell's two vss rails
 
 
 def nm(text):
@@ -247,6 +246,8 @@ def stack(sheet, x, y, low, high):
     steps = {1: via1, 2: via2, 3: via3, 4: via4}
     for level in range(low, high):
         steps[level](sheet, x, y)
+    if low < 3 < high:
+        sheet.centred(MET3, x, y, 490, 490)
 
 
 def hline(sheet, layer, x0, x1, y, width):
@@ -472,7 +473,7 @@ class Half:
     low: int = 0
     high: int = 0
     pins: dict = field(default_factory=dict)
-    shapes: list = field(default_factory=list)
+    marks: dict = field(default_factory=dict)
 
 
 def gate_pair(chain_n, chain_p, device_n, device_p, count=1):
@@ -875,27 +876,34 @@ def p_half(sheet, devices, x_out, initial=False):
     y = column_mcon(sheet, n_read, y_rd)
     via1(sheet, y_rd.x, y)
     pin(half, "phase", y_rd.x, y)
+    vdd_column = p_read.items[-1]
+    half.marks["readout_vdd"] = (vdd_column.x, edge_y("p", DIFF_END + CONTACT // 2))
     return half
 
 # ----------------------------------------------------------------------------
 # Rails, taps, implants and well of one lane
 # ----------------------------------------------------------------------------
-def tap_row(sheet, x0, x1, y, kind):
-    """A contacted tap under a rail at height y: kind "p" ties vss, "n" ties vdd."""
+def tap_row(sheet, x0, x1, y, centre):
+    """A contacted tap under a rail at height y, contacts on a grid symmetric about centre."""
     sheet.box(TAP, x0 + TAP_INSET, y - TAP_HALF, x1 - TAP_INSET, y + TAP_HALF)
     sheet.box(LI, x0 + TAP_INSET, y - CONTACT // 2, x1 - TAP_INSET, y + CONTACT // 2)
-    first = x0 + TAP_INSET + 120 + CONTACT // 2
-    for number, x in enumerate(range(first, x1 - TAP_INSET - 120 - CONTACT // 2 + 1, CONTACT_STEP)):
+    low, high = x0 + TAP_INSET + 120 + CONTACT // 2, x1 - TAP_INSET - 120 - CONTACT // 2
+    first = centre - ((centre - low) // CONTACT_STEP) * CONTACT_STEP
+    for x in range(first, high + 1, CONTACT_STEP):
         sheet.centred(LICON, x, y, CONTACT, CONTACT)
-        if number % 2 == 0:
+        if (x - centre) // CONTACT_STEP % 2 == 0:
             sheet.centred(MCON, x, y, CONTACT, CONTACT)
     sheet.box(MET1, x0, y - RAIL_HALF, x1, y + RAIL_HALF)
 
 
-def lane_base(sheet, x0, x1):
-    """Rails, taps, implants, n-well and nitride band of one lane from x0 to x1."""
-    tap_row(sheet, x0, x1, 0, "p")
-    tap_row(sheet, x0, x1, LANE, "n")
+def lane_base(sheet, x0, x1, width):
+    """Rails, taps, implants, n-well and nitride band of one lane from x0 to x1.
+
+    Tap contacts sit on one grid about the slice's centre, so that the element
+    and latch drawn over each other, and slices mirrored across a row, share them.
+    """
+    tap_row(sheet, x0, x1, 0, width // 2)
+    tap_row(sheet, x0, x1, LANE, width // 2)
     edge = TAP_HALF + IMPLANT + 10
     sheet.box(PSDM, x0, -edge, x1, edge)
     sheet.box(NSDM, x0, edge, x1, YN + IMPLANT)
@@ -952,7 +960,10 @@ def latch_parts(devices, start_a, start_b):
 
 
 def vss_strap(sheet, x):
-    """Join the vss rails of both lanes on met3 at x; elsewhere they meet only in the ring."""
+    """Join the vss rails of both lanes on met3 at x; elsewhere they meet only in the ring.
+
+    Straps stand on the slice's sides, where neighbouring slices draw the same one.
+    """
     sheet.place = lambda px, py: (px, py)
     for y in (0, 2 * LANE):
         stack(sheet, x, y, 1, 3)
@@ -1019,14 +1030,17 @@ def latch_cell(layout, plan, width=None):
 
     for lane in (0, 1):
         lane_sheet(sheet, lane)
-        lane_base(sheet, low, high)
-    vss_strap(sheet, low + STRAP_X)
+        lane_base(sheet, low, high, width or high)
+    vss_strap(sheet, width or high)
     for name, (layer, x, y) in pins.items():
         sheet.text(layer, name, x, y)
     sheet.text(MET1, "vdd", (low + high) // 2, LANE)
     sheet.text(MET1, "vss", (low + high) // 2, 0)
+    drawn = Drawn("sync_latch", low, high, 2 * LANE, pins, sheet, dict(cross_a=cross_a, cross_b=cross_b))
+    drawn.slots = slot_pins(drawn)
+    draw_jogs(sheet, drawn.slots)
     sheet.merge()
-    return Drawn("sync_latch", low, high, 2 * LANE, pins, sheet, dict(cross_a=cross_a, cross_b=cross_b))
+    return drawn
 
 
 # ----------------------------------------------------------------------------
@@ -1060,11 +1074,11 @@ def element_cell(layout, name, devices, x_out, width, initial=False):
     sheet = Sheet(layout, name)
     lane_sheet(sheet, 0)
     n = n_half(sheet, devices, x_out, initial)
-    lane_base(sheet, 0, width)
+    lane_base(sheet, 0, width, width)
     lane_sheet(sheet, 1)
     p = p_half(sheet, devices, x_out, initial)
-    lane_base(sheet, 0, width)
-    vss_strap(sheet, STRAP_X)
+    lane_base(sheet, 0, width, width)
+    vss_strap(sheet, 0)
     pins = {}
     for lane, half in ((0, n), (1, p)):
         for net, (layer, x, y) in half.pins.items():
@@ -1073,8 +1087,112 @@ def element_cell(layout, name, devices, x_out, width, initial=False):
         sheet.text(layer, net, x, y)
     sheet.text(MET1, "vss", width // 2, 0)
     sheet.text(MET1, "vdd", width // 2, LANE)
+    marks = {name: (x, cross_y(1, y)) for name, (x, y) in p.marks.items()}
+    drawn = Drawn(name, 0, width, 2 * LANE, pins, sheet, marks)
+    drawn.slots = {}
+    drawn.slots = slot_pins(drawn)
+    draw_jogs(sheet, drawn.slots)
     sheet.merge()
-    return Drawn(name, 0, width, 2 * LANE, pins, sheet, dict(n=(n.low, n.high), p=(p.low, p.high)))
+    return drawn
+
+
+def draw_tied(sheet, chains, row):
+    """A dummy row: every column on its rail, every gate joined on one poly bar to the same rail."""
+    bar = R1 if row == "n" else R3
+    rail = 0 if row == "n" else LANE
+    for chain in chains:
+        for item in chain.items:
+            item.floor, item.gap, item.paired = 0, 0, False
+            if item.kind == "col":
+                item.contacted, item.li = True, "rail"
+    lay_row(chains, chains[0].items[0].x)
+    for chain in chains:
+        for item in chain.items:
+            if item.kind == "gate":
+                item.reach = reach_to(row, bar)
+        draw_chain(sheet, chain)
+        for item in chain.columns():
+            vline(sheet, LI, item.x, rail, bar, LI_WIDTH)
+        gates = chain.gates()
+        sheet.box(POLY, gates[0].x - 75, bar - 75, gates[-1].x + 75, bar + 75)
+        sheet.box(LI, chain.left(), bar - PAD[1] // 2, chain.right(), bar + PAD[1] // 2)
+        pad(sheet, gates[0].x, bar)
+    return max(chain.right() for chain in chains)
+
+
+def dummy_cell(layout, element, plan):
+    """End slice: the element's and latch's devices, all tied to their rails."""
+    sheet = Sheet(layout, "nora_dummy")
+    trial = Sheet(scratch(), "trial")
+    n = n_half(trial, element, plan.x_out)
+    p = p_half(trial, element, plan.x_out)
+    _, latch_devices = read_subcircuit("sync_latch")
+    parts = latch_parts(latch_devices, plan.latch.part_a, plan.latch.part_b)
+    high = 0
+    lane_sheet(sheet, 0)
+    high = max(high, draw_tied(sheet, [n.chains[0], parts["a"][0]], "n"))
+    high = max(high, draw_tied(sheet, n.chains[1:] + [parts["a"][1]], "p"))
+    lane_base(sheet, 0, plan.width, plan.width)
+    lane_sheet(sheet, 1)
+    high = max(high, draw_tied(sheet, p.chains[:3] + [parts["b"][0]], "n"))
+    high = max(high, draw_tied(sheet, p.chains[3:] + [parts["b"][1]], "p"))
+    lane_base(sheet, 0, plan.width, plan.width)
+    if high > plan.width - EDGE:
+        sys.exit("draw_core: the tied dummy is wider than the element")
+    vss_strap(sheet, 0)
+    sheet.text(MET1, "vss", plan.width // 2, 0)
+    sheet.text(MET1, "vdd", plan.width // 2, LANE)
+    sheet.merge()
+    return Drawn("nora_dummy", 0, plan.width, 2 * LANE, {}, sheet)
+
+
+# ----------------------------------------------------------------------------
+# Pins of a slice and the slots where the ring reaches them
+# ----------------------------------------------------------------------------
+# Every met3 drop of a slice stands on its own slot, so that drops of one
+# column never meet; a pin off its slot is carried there on met2 at its own
+# height. The ring's met3 also avoids the slices' vss straps.
+SLOT_PITCH = 640
+SLOT_SPACE = 630       # met3 pad to met3 pad, centre to centre
+SLOT_FIRST = 745
+JOG        = 280       # met2 from a pin to its slot, as wide as the via pads
+# Slots 7 and 8 stay empty: the ring's turns cross the lanes there. Slots 6 and
+# 9 serve the initial element's start pins only, which lie in no lane that a
+# turn crosses. The feedback slots keep clear of their mirror images in the
+# other row, where both rows' feedback meets between the rows.
+SLOTS = {
+    "precharge_b": 0, "fb_p": 1, "enable": 2, "precharge": 3, "enable_b": 4, "fb_n": 5,
+    "start_pulse": 6, "start_pulse_b": 9, "static_b": 10, "outb_p": 11, "outb_n": 12,
+    "phase": 13, "static": 14,
+}
+FREE_SLOTS = (7, 8)
+
+
+def slot_x(number):
+    return SLOT_FIRST + number * SLOT_PITCH
+
+
+def slot_pins(drawn):
+    """(x, y, slot) of every pin of a cell that the ring reaches from above, element coordinates."""
+    return {name: (x, y, slot_x(SLOTS[name])) for name, (layer, x, y) in drawn.pins.items() if name in SLOTS}
+
+
+def check_slots(pins, straps):
+    xs = sorted(slot for _, _, slot in pins.values())
+    for low, high in zip(xs, xs[1:]):
+        if high - low < SLOT_SPACE:
+            raise RuntimeError("slots too close")
+    for slot in xs:
+        for strap in straps:
+            if abs(slot - strap) < SLOT_SPACE:
+                raise RuntimeError(f"slot {slot} on a vss strap")
+
+
+def draw_jogs(sheet, pins):
+    """met2 from each pin to its slot, where the ring's via2 lands."""
+    for name, (x, y, slot) in pins.items():
+        hline(sheet, MET2, x, slot, y, JOG)
+        sheet.centred(MET2, slot, y, 370, JOG)
 
 
 def scratch():
@@ -1100,7 +1218,463 @@ def plan_element(element):
     latch = LatchPlan(x_out + n.high + first, x_out + p.high + first)
     trial = latch_cell(scratch(), latch)
     width = max(x_out + n.high, x_out + p.high, trial.high)
-    return Plan(x_out, width, latch)
+    return Plan(x_out, -(-width // 10) * 10, latch)
+
+
+# ----------------------------------------------------------------------------
+# Ring of 16: row A left to right, row B right to left above it
+# ----------------------------------------------------------------------------
+# Row A holds elements 0 to 7 in columns 1 to 8, row B elements 8 to 15 in
+# columns 8 to 1; columns 0 and 9 are tied dummies. Elements alternate between
+# upright and turned over, so that each lane carries the n-half of one element
+# and the p-half of the next and every link runs straight along its lane's R2.
+BUS_NETS    = ["precharge", "precharge_b", "enable", "enable_b", "static", "static_b"]
+BUS_FIRST   = 1700     # first bus line from the ring's outer edge, beyond row B's phase landings
+BUS_PITCH   = 1100     # a via4 pad and the next line's met4 branch
+BUS_WIDTH   = 400
+BUS_CLEAR   = 900      # last bus line to the row's vss rail
+STRAP_WIDTH = 1000     # power straps on met3 beyond the dummies
+STRAPS      = {"vdd": 1300, "vss": 2700}
+MET5_WIDTH  = 1600
+MET5_PITCH  = 3200
+TRACK_PITCH = 640      # met4 feedback tracks
+BAND_TRACKS = (1600, 1600)   # the band between the rows: below and above their shared vss rail
+LABEL_INSET = 300
+TURN_APART  = 400      # the second turn's rise from the first's
+ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
+
+
+class Ring:
+    """Ring geometry: x from the left dummy's side, y from the bottom edge."""
+
+    def __init__(self, plan, element, latch, initial=None):
+        self.initial = initial or element
+        self.w = plan.width
+        self.row = 2 * LANE
+        self.bus = BUS_FIRST + (len(BUS_NETS) - 1) * BUS_PITCH + BUS_WIDTH // 2 + BUS_CLEAR
+        self.ya = self.bus
+        self.total = 2 * self.bus + 2 * self.row
+        self.core = (ROW + 2) * self.w
+        self.element, self.latch = element, latch
+
+    def column(self, index):
+        return index + 1 if index < ROW else ELEMENTS - index
+
+    def trans_at(self, column, half, turned):
+        """Placement of a slice: row A upright or turned over, row B mirrored or turned round."""
+        x = column * self.w
+        if half == 0:
+            return db.Trans(db.Trans.M0, x, self.ya + self.row) if turned else db.Trans(x, self.ya)
+        if turned:
+            return db.Trans(db.Trans.R180, x + self.w, self.ya + 2 * self.row)
+        return db.Trans(db.Trans.M90, x + self.w, self.ya + self.row)
+
+    def trans(self, index):
+        return self.trans_at(self.column(index), index // ROW, index % 2 == 1)
+
+    def at(self, index, x, y):
+        point = self.trans(index) * db.Point(x, y)
+        return point.x, point.y
+
+    def pin(self, index, name):
+        """Global point of a pin of element index's cells."""
+        for drawn in (self.initial if index == 0 else self.element, self.latch):
+            if name in drawn.pins:
+                _, x, y = drawn.pins[name]
+                return self.at(index, x, y)
+        raise KeyError(name)
+
+    def slot(self, index, name):
+        for drawn in (self.initial if index == 0 else self.element, self.latch):
+            if name in drawn.slots:
+                _, y, slot = drawn.slots[name]
+                return self.at(index, slot, y)
+        raise KeyError(name)
+
+    def bus_y(self, half, net):
+        y = BUS_FIRST + BUS_NETS.index(net) * BUS_PITCH
+        return y if half == 0 else self.total - y
+
+    def lane_y(self, lane, y):
+        """Global y of lane-frame height y in lane 0 to 3."""
+        base = self.ya + (lane // 2) * self.row
+        return base + (y if lane % 2 == 0 else self.row - y)
+
+
+@dataclass
+class Route:
+    """A drawn wire: segments (layer, x0, y0, x1, y1) and its length per layer."""
+    name: str
+    segments: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.segments.append((layer, x0, y0, x1, y1))
+
+    def length(self, layer=None):
+        return sum(abs(x1 - x0) + abs(y1 - y0) for l, x0, y0, x1, y1 in self.segments if layer in (None, l))
+
+    def draw(self, sheet, width):
+        for layer, x0, y0, x1, y1 in self.segments:
+            half = width[layer] // 2
+            if y0 == y1:
+                hline(sheet, layer, min(x0, x1) - half, max(x0, x1) + half, y0, width[layer])
+            else:
+                vline(sheet, layer, x0, min(y0, y1) - half, max(y0, y1) + half, width[layer])
+
+
+# ----------------------------------------------------------------------------
+# Links and turns
+# ----------------------------------------------------------------------------
+BRIDGE      = 350      # half height of a met3 bridge over a crossing met2 line
+STUB_X      = 280      # padding stubs hang from a link at this x of the element it enters
+STUB_END    = 400      # a padding stub stops this far from a rail, clear of the vss straps' pads
+
+
+def landing(ring, index, name):
+    """The far end of an input pin's met2 stub: R1 for in_p, R3 for in_n (element coordinates)."""
+    _, x, _ = ring.element.pins[name]
+    y = R1 if name == "in_p" else cross_y(1, R3)
+    return ring.at(index, x, y)
+
+
+def link_routes(ring):
+    """Met2 routes of every out net to the next element's input, with the stubs to the latch."""
+    routes = {}
+    for index in range(ELEMENTS):
+        nxt = (index + 1) % ELEMENTS
+        for polarity in "np":
+            route = Route(f"{polarity}{index}")
+            src = ring.pin(index, "out_" + polarity)
+            dst = ring.pin(nxt, "in_" + polarity)
+            if index % ROW != ROW - 1:
+                route.add(MET2, src[0], src[1], dst[0], dst[1])
+            routes[polarity, index] = route
+    turn_right(ring, routes)
+    turn_left(ring, routes)
+    return routes
+
+
+def latch_tap(ring, index, polarity):
+    """The nearest point of an element's latch on its out net's R2 line."""
+    marks = ring.latch.marks
+    x = marks["cross_a"] if polarity == "p" else ring.latch.pins["out_n"][1]
+    y = cross_y(1, R2) if polarity == "p" else R2
+    return ring.at(index, x, y)
+
+
+def bridge_vertical(route, x, y0, y1, y_cross):
+    """A met2 vertical that hops onto met3 around y_cross."""
+    low, high = sorted((y0, y1))
+    route.add(MET2, x, low, x, y_cross - BRIDGE)
+    route.add(MET3, x, y_cross - BRIDGE, x, y_cross + BRIDGE)
+    route.add(MET2, x, y_cross + BRIDGE, x, high)
+    route.vias = getattr(route, "vias", []) + [(x, y_cross - BRIDGE), (x, y_cross + BRIDGE)]
+
+
+def turn_right(ring, routes):
+    """Element 7 to element 8: both rise two lanes beside element 8's landings; n hops over p."""
+    src_p, src_n = ring.pin(7, "out_p"), ring.pin(7, "out_n")
+    land_p, land_n = landing(ring, 8, "in_p"), landing(ring, 8, "in_n")
+    route = routes["p", 7]
+    route.add(MET2, src_p[0], src_p[1], land_p[0], src_p[1])
+    bridge_vertical(route, land_p[0], src_p[1], land_p[1], src_n[1])
+    route.add(MET2, land_p[0], src_p[1], latch_tap(ring, 7, "p")[0], src_p[1])
+    x = land_n[0] + TURN_APART
+    route = routes["n", 7]
+    route.add(MET2, src_n[0], src_n[1], latch_tap(ring, 7, "n")[0], src_n[1])
+    route.add(MET2, x, src_n[1], x, land_n[1])
+    route.add(MET2, x, land_n[1], land_n[0], land_n[1])
+
+
+def turn_left(ring, routes):
+    """Element 15 to element 0: both fall two lanes; p runs left of element 0's landings, n hops over p."""
+    src_p, src_n = ring.pin(15, "out_p"), ring.pin(15, "out_n")
+    top_p, top_n = ring.pin(0, "in_p"), ring.pin(0, "in_n")
+    x = top_p[0] - TURN_APART
+    route = routes["p", 15]
+    route.add(MET2, src_p[0], src_p[1], latch_tap(ring, 15, "p")[0], src_p[1])
+    route.add(MET2, x, src_p[1], x, top_p[1])
+    route.add(MET2, x, top_p[1], top_p[0], top_p[1])
+    route = routes["n", 15]
+    route.add(MET2, src_n[0], src_n[1], latch_tap(ring, 15, "n")[0], src_n[1])
+    bridge_vertical(route, top_n[0], src_n[1], top_n[1], src_p[1])
+
+
+def pad_links(ring, routes):
+    """Hang a stub from every straight link so that it is as long as the longest turn.
+
+    The four turns differ by a few percent and keep their own lengths.
+    """
+    target = max(route.length() for route in routes.values())
+    for (polarity, index), route in routes.items():
+        short = target - route.length()
+        if short <= 0 or index % ROW == ROW - 1:
+            continue
+        nxt = (index + 1) % ELEMENTS
+        x, y = ring.pin(nxt, "in_" + polarity)
+        x_stub = ring.at(nxt, STUB_X, 0)[0]
+        lane_low = ring.ya + ((y - ring.ya) // LANE) * LANE
+        down_room, up_room = y - (lane_low + STUB_END), lane_low + LANE - STUB_END - y
+        if short > down_room + up_room:
+            raise RuntimeError(f"no room to pad link {polarity}{index}")
+        down = min(down_room, max(short // 2, short - up_room))
+        route.add(MET2, x_stub, y - down, x_stub, y + short - down)
+    return target
+
+
+def draw_routes(sheet, routes):
+    widths = {MET2: WIRE2, MET3: 300, MET4: 300}
+    for route in routes.values():
+        route.draw(sheet, widths)
+        for x, y in getattr(route, "vias", []):
+            via2(sheet, x, y)
+
+
+# ----------------------------------------------------------------------------
+# Feedback: met3 up and down from the slots, met4 tracks along each row
+# ----------------------------------------------------------------------------
+@dataclass
+class Feedback:
+    dest: int
+    source: int
+    polarity: str
+    route: Route = None
+
+
+def plan_feedback(ring):
+    """Routes of every feedback link, padded to one length.
+
+    A link within one row runs on a met4 track near that row's middle rail; a
+    link between the rows runs on a track of the band between them.
+    """
+    links = [Feedback(dest, FEEDBACK_FROM[dest, polarity], polarity) for dest in range(ELEMENTS) for polarity in "np"]
+    for link in links:
+        src = ring.slot(link.source, "outb_" + link.polarity)
+        dst = ring.slot(link.dest, "fb_" + link.polarity)
+        link.points = (src, dst)
+        zone = link.source // ROW if link.source // ROW == link.dest // ROW else 2
+        link.pieces = [(zone, src[0], dst[0])]
+    pads = {id(link): 0 for link in links}
+    for _ in range(20):
+        tracks = pack_tracks(links, pads)
+        for link in links:
+            link.route = feedback_route(ring, link, tracks)
+        target = max(link.route.length() for link in links)
+        fresh = {id(link): target - link.route.length() for link in links}
+        if fresh == pads:
+            break
+        pads = {key: max(value, pads[key]) for key, value in fresh.items()}
+    for link in links:
+        short = target - link.route.length()
+        zone, x0, x1 = link.pieces[-1]
+        y = track_y(ring, zone, tracks[id(link), 0])
+        if short > 0:
+            end = x1 + short if x1 >= x0 else x1 - short
+            link.route.add(MET4, x1, y, end, y)
+    return links, target
+
+
+def pack_tracks(links, pads):
+    """Left-edge packing of every piece on its zone's tracks, lengthened by its pad."""
+    spans = {0: [], 1: [], 2: []}
+    for link in links:
+        for number, (zone, x0, x1) in enumerate(link.pieces):
+            low, high = min(x0, x1), max(x0, x1)
+            if x1 >= x0:
+                high += pads[id(link)]
+            else:
+                low -= pads[id(link)]
+            spans[zone].append((low, high, id(link), number))
+    tracks = {}
+    for zone, items in spans.items():
+        taken = []
+        for low, high, key, number in sorted(items):
+            for track, used in enumerate(taken):
+                if all(low - 700 >= b or high + 700 <= a for a, b in used):
+                    used.append((low, high))
+                    break
+            else:
+                track = len(taken)
+                taken.append([(low, high)])
+            tracks[key, number] = track
+    return tracks
+
+
+def feedback_route(ring, link, tracks):
+    route = Route(f"fb{link.polarity}{link.dest}")
+    (sx, sy), (dx, dy) = link.points
+    zone, x0, x1 = link.pieces[0]
+    y = track_y(ring, zone, tracks[id(link), 0])
+    route.add(MET3, sx, sy, sx, y)
+    route.add(MET4, x0, y, x1, y)
+    route.add(MET3, dx, y, dx, dy)
+    return route
+
+
+def track_y(ring, zone, number):
+    """met4 tracks: zones 0 and 1 fill each row from its middle rail outwards, zone 2 the band between the rows."""
+    if zone == 2:
+        return ring.ya + ring.row - BAND_TRACKS[0] + number * TRACK_PITCH
+    middle = ring.ya + zone * ring.row + LANE
+    step = (number // 2 + 1) * TRACK_PITCH
+    return middle - step if number % 2 == 0 else middle + step
+
+
+def draw_feedback(sheet, links):
+    for link in links:
+        ends = set(link.points)
+        for layer, x0, y0, x1, y1 in link.route.segments:
+            if layer == MET3:
+                vline(sheet, MET3, x0, y0, y1, 300)
+                for y in (y0, y1):
+                    (via2 if (x0, y) in ends else via3)(sheet, x0, y)
+            else:
+                hline(sheet, MET4, x0, x1, y0, 300)
+
+
+# ----------------------------------------------------------------------------
+# The whole ring
+# ----------------------------------------------------------------------------
+BUS_PINS = {"precharge": "precharge", "precharge_b": "precharge_b", "enable": "enable",
+            "enable_b": "enable_b", "static": "static", "static_b": "static_b"}
+
+
+def draw_ring(layout, cells, plan):
+    ring = Ring(plan, cells["nora_element"], cells["sync_latch"], cells["nora_initial"])
+    sheet = Sheet(layout, "ring16")
+    top = sheet.cell
+    report = {}
+
+    # slices: elements with their latches, tied dummies at both ends of both rows
+    for index in range(ELEMENTS):
+        body = "nora_initial" if index == 0 else "nora_element"
+        for name in (body, "sync_latch"):
+            top.insert(db.CellInstArray(layout.cell(name).cell_index(), ring.trans(index)))
+    for half in (0, 1):
+        for column in (0, ROW + 1):
+            turned = (column % 2 == 1) if half == 0 else (column % 2 == 0)
+            top.insert(db.CellInstArray(layout.cell("nora_dummy").cell_index(), ring.trans_at(column, half, turned)))
+
+    # links, turns and their padding
+    routes = link_routes(ring)
+    report["link"] = pad_links(ring, routes)
+    draw_routes(sheet, routes)
+    report["routes"] = routes
+
+    # readout enables: element 7 and 15 on vdd, the others on static
+    for index in range(ELEMENTS):
+        _, px, py = ring.element.pins["phase_enable"]
+        if index in PHASE_ENABLE_VDD:
+            vx, vy = ring.element.marks["readout_vdd"]
+            a, b = ring.at(index, px, py), ring.at(index, vx, vy)
+            hline(sheet, MET1, a[0], b[0], a[1], WIRE1)
+            vline(sheet, MET1, b[0], a[1], b[1], WIRE1)
+            mcon(sheet, *b, pad=(PAD_M1[1], PAD_M1[0]))
+        else:
+            _, sx, sy = ring.latch.pins["static"]
+            a, b = ring.at(index, px, py), ring.at(index, sx, sy)
+            hline(sheet, MET2, a[0], b[0], a[1], JOG)
+
+    # buses: met3 from each slot to its row's line, lines fed from the middle
+    taps = {}
+    for index in range(ELEMENTS):
+        half = index // ROW
+        for pin, net in BUS_PINS.items():
+            x, y = ring.slot(index, pin)
+            line = ring.bus_y(half, net)
+            vline(sheet, MET3, x, y, line, 300)
+            via2(sheet, x, y)
+            via2(sheet, x, line)
+            taps.setdefault((net, half), []).append(x)
+    for (net, half), xs in taps.items():
+        y = ring.bus_y(half, net)
+        hline(sheet, MET2, min(xs) - 200, max(xs) + 200, y, BUS_WIDTH)
+
+    # phases: row A down on met3, row B up on met3 and down on met5
+    phase_x = {}
+    landing_y = ring.total - BUS_FIRST + BUS_PITCH
+    for index in range(ELEMENTS):
+        x, y = ring.slot(index, "phase")
+        via2(sheet, x, y)
+        if index < ROW:
+            vline(sheet, MET3, x, 0, y, 300)
+            sheet.text(MET3, f"phase{index}", x, LABEL_INSET)
+        else:
+            vline(sheet, MET3, x, y, landing_y + 400, 300)
+            stack(sheet, x, landing_y, 3, 5)
+            vline(sheet, MET5, x, 0, landing_y + 800, MET5_WIDTH)
+            sheet.text(MET5, f"phase{index}", x, LABEL_INSET + 500)
+        phase_x[index] = x
+
+    # start pulses of element 0 straight down on met3
+    start_x = []
+    for pin in ("start_pulse", "start_pulse_b"):
+        x, y = ring.slot(0, pin)
+        start_x.append(x)
+        via2(sheet, x, y)
+        vline(sheet, MET3, x, 0, y, 300)
+        sheet.text(MET3, pin, x, LABEL_INSET)
+
+    # feedback
+    links, length = plan_feedback(ring)
+    draw_feedback(sheet, links)
+    report["feedback"] = links
+    report["feedback_length"] = length
+
+    # bus trunks: a met5 line from the bottom edge past both rows' lines, with a
+    # met4 branch along each line to the middle of that row's taps
+    met3_down = {0: list(phase_x[i] for i in range(ROW)) + start_x, 1: list(phase_x[i] for i in range(ROW, ELEMENTS))}
+    used = list(met3_down[1])
+    feeds = {}
+    for net in BUS_NETS:
+        middles = {half: (min(taps[net, half]) + max(taps[net, half])) // 2 for half in (0, 1)}
+        x = nearest_free((middles[0] + middles[1]) // 2, [(other, MET5_PITCH) for other in used])
+        used.append(x)
+        vline(sheet, MET5, x, 0, ring.bus_y(1, net) + 800, MET5_WIDTH)
+        sheet.text(MET5, net, x, LABEL_INSET + 500)
+        branches = {}
+        for half in (0, 1):
+            y = ring.bus_y(half, net)
+            keep_off = [(tap, 720) for other in BUS_NETS for tap in taps[other, half]]
+            branch = nearest_free(middles[half], keep_off + [(other, 720) for other in met3_down[half]])
+            via4(sheet, x, y)
+            hline(sheet, MET4, x, branch, y, 330)
+            stack(sheet, branch, y, 2, 4)
+            branches[half] = branch
+        feeds[net] = (x, branches, {half: max(abs(tap - branches[half]) for tap in taps[net, half]) / ring.w
+                                    for half in (0, 1)})
+    report["feeds"] = feeds
+
+    # power straps at both ends, on every rail of their net
+    for net, distance in STRAPS.items():
+        rails = [ring.ya + k * LANE for k in range(5) if (k % 2 == 0) == (net == "vss")]
+        for x in (-distance, ring.core + distance):
+            vline(sheet, MET3, x, ring.ya - 1000, ring.ya + 2 * ring.row + 1000, STRAP_WIDTH)
+            for y in rails:
+                hline(sheet, MET1, min(x, 0) - STRAP_WIDTH // 2, max(x, ring.core) + STRAP_WIDTH // 2, y, 2 * RAIL_HALF)
+                for dx in (-300, 300):
+                    stack(sheet, x + dx, y, 1, 3)
+        sheet.text(MET3, net, -distance, ring.ya + ring.row)
+
+    # ring nets that benches probe, on the elements' own pins
+    for index in range(ELEMENTS):
+        for port, name in ELEMENT_NETS.items():
+            layer, x, y = ring.element.pins[port]
+            sheet.text(layer, f"{name}{index}", *ring.at(index, x, y))
+
+    sheet.merge()
+    report["size"] = (ring.core + 2 * (STRAPS["vss"] + STRAP_WIDTH // 2), ring.total)
+    report["ring"] = ring
+    return report
+
+
+def nearest_free(wanted, keep_off):
+    """The x nearest wanted, on a 50 nm grid, at least distance from each (x, distance) in keep_off."""
+    for step in range(0, 400000):
+        x = snap(wanted) + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+        if all(abs(x - other) >= distance for other, distance in keep_off):
+            return x
+    raise RuntimeError(f"no room near {wanted}")
 
 
 # ----------------------------------------------------------------------------
@@ -1117,14 +1691,30 @@ def main():
     element, initial = element_devices()
     plan = plan_element(element)
     layout = scratch()
+    latch = latch_cell(layout, plan.latch, plan.width)
     cells = {
         "nora_element": element_cell(layout, "nora_element", element, plan.x_out, plan.width),
         "nora_initial": element_cell(layout, "nora_initial", initial, plan.x_out, plan.width, initial=True),
-        "sync_latch": latch_cell(layout, plan.latch),
+        "sync_latch": latch,
     }
+    check_slots({**cells["nora_initial"].slots, **latch.slots}, (0, plan.width))
+    dummy_cell(layout, element, plan)
+    report = draw_ring(layout, cells, plan)
     for name, cell in cells.items():
         write(layout, cell.sheet.cell, OUT / f"{name}.gds")
         print(f"{name:13s} {(cell.high - cell.low) / 1000:6.2f} x {cell.height / 1000:6.2f} um")
+    write(layout, layout.cell("ring16"), OUT / "ring16.gds")
+    width, height = report["size"]
+    print(f"{'ring16':13s} {width / 1000:6.2f} x {height / 1000:6.2f} um")
+    for (polarity, index), route in sorted(report["routes"].items(), key=lambda item: (item[0][0], item[0][1])):
+        layers = "  ".join(f"{name} {route.length(layer) / 1000:5.2f}" for name, layer in (("met2", MET2), ("met3", MET3)))
+        print(f"link {polarity} {index:2d}  {layers}  total {route.length() / 1000:5.2f} um")
+    for net, (x, branch, reach) in report["feeds"].items():
+        print(f"bus {net:11s} farthest tap from its feed: row A {reach[0]:4.2f}, row B {reach[1]:4.2f} slices")
+    for link in report["feedback"]:
+        route = link.route
+        print(f"feedback {link.source:2d} -> {link.dest:2d} {link.polarity}  met3 {route.length(MET3) / 1000:5.2f}"
+              f"  met4 {route.length(MET4) / 1000:6.2f}  total {route.length() / 1000:6.2f} um")
 
 
 if __name__ == "__main__":
