@@ -1155,7 +1155,7 @@ def dummy_cell(layout, element, plan):
 SLOT_PITCH = 640
 SLOT_SPACE = 630       # met3 pad to met3 pad, centre to centre
 SLOT_FIRST = 745
-JOG        = 280       # met2 from a pin to its slot, as wide as the via pads
+JOG        = 280       # met2 pad of the ring's via at a slot
 # Slots 7 and 8 stay empty: the ring's turns cross the lanes there. Slots 6 and
 # 9 serve the initial element's start pins only, which lie in no lane that a
 # turn crosses. The feedback slots keep clear of their mirror images in the
@@ -1191,7 +1191,7 @@ def check_slots(pins, straps):
 def draw_jogs(sheet, pins):
     """met2 from each pin to its slot, where the ring's via2 lands."""
     for name, (x, y, slot) in pins.items():
-        hline(sheet, MET2, x, slot, y, JOG)
+        hline(sheet, MET2, x, slot, y, WIRE2)
         sheet.centred(MET2, slot, y, 370, JOG)
 
 
@@ -1326,7 +1326,8 @@ class Route:
 # Links and turns
 # ----------------------------------------------------------------------------
 BRIDGE      = 350      # half height of a met3 bridge over a crossing met2 line
-STUB_X      = 280      # padding stubs hang from a link at this x of the element it enters
+STUB_X      = {"n": 280, "p": 1200}   # padding stubs hang from a link at this x of the element it enters
+LINK_SPREAD = 1095     # longest link over the shortest, in thousandths
 STUB_END    = 400      # a padding stub stops this far from a rail, clear of the vss straps' pads
 
 
@@ -1401,18 +1402,19 @@ def turn_left(ring, routes):
 
 
 def pad_links(ring, routes):
-    """Hang a stub from every straight link so that it is as long as the longest turn.
+    """Hang a stub from every straight link so that it comes within LINK_SPREAD of the longest turn.
 
-    The four turns differ by a few percent and keep their own lengths.
+    The turns keep their own lengths; each extra micron of stub costs every link
+    about 0.1 fF on a dynamic node.
     """
-    target = max(route.length() for route in routes.values())
+    target = -(-max(route.length() for route in routes.values()) * 100 // LINK_SPREAD) * 10
     for (polarity, index), route in routes.items():
         short = target - route.length()
         if short <= 0 or index % ROW == ROW - 1:
             continue
         nxt = (index + 1) % ELEMENTS
         x, y = ring.pin(nxt, "in_" + polarity)
-        x_stub = ring.at(nxt, STUB_X, 0)[0]
+        x_stub = ring.at(nxt, STUB_X[polarity], 0)[0]
         lane_low = ring.ya + ((y - ring.ya) // LANE) * LANE
         down_room, up_room = y - (lane_low + STUB_END), lane_low + LANE - STUB_END - y
         if short > down_room + up_room:
