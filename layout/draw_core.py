@@ -917,10 +917,9 @@ def lane_base(sheet, x0, x1, width):
 # Latch: one half beside each of the element's out drains
 # ----------------------------------------------------------------------------
 # Part A holds the devices that drive out_n (in the n-half's lane), part B those
-# that drive out_p. Each part's cross gate is fed from the other lane by one
-# met2 crossover; the two crossovers stand CROSS_APART from each other so that
-# out_n and out_p do not run side by side.
-HOLD_GAP    = 185      # keeps hold_p1's pad clear of the cross gate's pad
+# that drive out_p. Each part's cross gate has its pad beyond the pfet, near the
+# shared vdd rail, and is fed from the other lane by one met2 crossover; the two
+# crossovers stand two microns apart so that out_n and out_p do not run side by side.
 STATIC_GAP  = 60       # keeps hold_n1's pad clear of the cross gate's poly
 
 
@@ -942,7 +941,6 @@ def latch_parts(devices, start_a, start_b):
     hold_p1 = p_a.gate(d["xhold_p1"], d["xhold_p1"].width, reach=YP - R3)
     p_a.col("hold_p", contacted=False)
     hold_p2 = p_a.gate(d["xhold_p2"], d["xhold_p2"].width, reach=BAND)
-    hold_p2.gap = HOLD_GAP
     op_a = p_a.col("out_n")
     align([[n_a], [p_a]], [(sync_n, hold_p2), (on_a, op_a)], start_a)
     n_b.col("vss", li="rail")
@@ -979,6 +977,11 @@ def cross_y(lane, y):
     return y if lane == 0 else 2 * LANE - y
 
 
+def rail_pad_y(gate):
+    """Height of a pfet's gate pad on the rail side of its diffusion, clear of its neighbours' endcaps."""
+    return edge_y("p", gate.width + ENDCAP) + POLY_SPACE + PAD[1] // 2
+
+
 def latch_cell(layout, plan, width=None):
     """sync_latch with part A in lane 0 and part B in lane 1, in element coordinates."""
     ports, devices = read_subcircuit("sync_latch")
@@ -994,9 +997,11 @@ def latch_cell(layout, plan, width=None):
     for chain in chains_a:
         draw_chain(sheet, chain)
     hold_p1, hold_p2, out_a = parts["hold_p1"], parts["hold_p2"], parts["out_a"]
-    cross_a = hold_p2.x - 125
-    pad(sheet, cross_a, R3, metal=True)
-    via1(sheet, cross_a, R3, flat=True)
+    cross_a, pad_a = hold_p2.x, rail_pad_y(hold_p2)
+    sheet.box(POLY, hold_p2.x - 75, edge_y("p", hold_p2.width + ENDCAP), hold_p2.x + 75, pad_a)
+    pad(sheet, cross_a, pad_a, metal=True)
+    sheet.centred(NPC, cross_a, pad_a, CONTACT + 200, CONTACT + 200)
+    via1(sheet, cross_a, pad_a, flat=True)
     pad(sheet, hold_p1.x - 125, R3)
     mcon(sheet, out_a.x, R2)
     via1(sheet, out_a.x, R2, flat=True)
@@ -1011,9 +1016,11 @@ def latch_cell(layout, plan, width=None):
     for chain in chains_b:
         draw_chain(sheet, chain)
     hold_n1, sync_p, out_b = parts["hold_n1"], parts["sync_p"], parts["out_b"]
-    cross_b = sync_p.x - 125
-    pad(sheet, cross_b, R3, metal=True)
-    via1(sheet, cross_b, R3, flat=True)
+    cross_b, pad_b = sync_p.x + 125, rail_pad_y(sync_p)
+    sheet.box(POLY, sync_p.x - 75, edge_y("p", sync_p.width + ENDCAP), sync_p.x + 75, pad_b)
+    pad(sheet, cross_b, pad_b, metal=True)
+    sheet.centred(NPC, cross_b, pad_b, CONTACT + 200, CONTACT + 200)
+    via1(sheet, cross_b, pad_b, flat=True)
     pad(sheet, hold_n1.x, R1, metal=True)
     via1(sheet, hold_n1.x, R1)
     mcon(sheet, out_b.x, R2)
@@ -1023,8 +1030,8 @@ def latch_cell(layout, plan, width=None):
 
     # crossovers and the R2 pieces that join them to the drains
     sheet.place = lambda x, y: (x, y)
-    vline(sheet, MET2, cross_a, R3, cross_y(1, R2) + WIRE2 // 2, WIRE2)
-    vline(sheet, MET2, cross_b, R2 - WIRE2 // 2, cross_y(1, R3), WIRE2)
+    vline(sheet, MET2, cross_a, pad_a, cross_y(1, R2) + WIRE2 // 2, WIRE2)
+    vline(sheet, MET2, cross_b, R2 - WIRE2 // 2, cross_y(1, pad_b), WIRE2)
     hline(sheet, MET2, out_a.x, cross_b, R2, WIRE2)
     hline(sheet, MET2, cross_a, out_b.x, cross_y(1, R2), WIRE2)
 
