@@ -1247,7 +1247,9 @@ MET5_PITCH  = 3200
 TRACK_PITCH = 640      # met4 feedback tracks
 BAND_TRACKS = (1600, 1600)   # the band between the rows: below and above their shared vss rail
 LABEL_INSET = 300
-TURN_APART  = 400      # the second turn's rise from the first's
+TURN_APART  = 400      # the second turn's rise from the first's landing
+TURN_DOGLEG = 255      # the hopping turn's rise from its own landing until it enters the landing lane; its met3 hop lies beside the out pins
+DOGLEG_DEPTH = 1300    # where the first turn steps back to its landing, from the rail between the rows
 ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
 
 
@@ -1379,14 +1381,25 @@ def bridge_vertical(route, x, y0, y1, y_cross):
     route.vias = getattr(route, "vias", []) + [(x, y_cross - BRIDGE), (x, y_cross + BRIDGE)]
 
 
+def dogleg(route, x_far, x_land, y0, y1, y_turn, y_cross):
+    """Vertical at x_far from y0 to y_turn, over to x_land and on to y1, hopping over y_cross on met3."""
+    bridge_vertical(route, x_far, y0, y_turn, y_cross)
+    route.add(MET2, x_far, y_turn, x_land, y_turn)
+    route.add(MET2, x_land, y_turn, x_land, y1)
+
+
 def turn_right(ring, routes):
-    """Element 7 to element 8: both rise two lanes beside element 8's landings; n hops over p."""
+    """Element 7 to element 8: both rise two lanes beside element 8's landings.
+
+    n rises TURN_APART right of the landings; p hops over n's out line and keeps
+    further left until it enters element 8's lane, so the two rise apart.
+    """
     src_p, src_n = ring.pin(7, "out_p"), ring.pin(7, "out_n")
     land_p, land_n = landing(ring, 8, "in_p"), landing(ring, 8, "in_n")
+    x = land_p[0] - TURN_DOGLEG
     route = routes["p", 7]
-    route.add(MET2, src_p[0], src_p[1], land_p[0], src_p[1])
-    bridge_vertical(route, land_p[0], src_p[1], land_p[1], src_n[1])
-    route.add(MET2, land_p[0], src_p[1], latch_tap(ring, 7, "p")[0], src_p[1])
+    route.add(MET2, min(x, src_p[0]), src_p[1], latch_tap(ring, 7, "p")[0], src_p[1])
+    dogleg(route, x, land_p[0], src_p[1], land_p[1], ring.ya + ring.row + DOGLEG_DEPTH, src_n[1])
     x = land_n[0] + TURN_APART
     route = routes["n", 7]
     route.add(MET2, src_n[0], src_n[1], latch_tap(ring, 7, "n")[0], src_n[1])
@@ -1395,7 +1408,7 @@ def turn_right(ring, routes):
 
 
 def turn_left(ring, routes):
-    """Element 15 to element 0: both fall two lanes; p runs left of element 0's landings, n hops over p."""
+    """Element 15 to element 0: both fall two lanes, the mirror of turn_right with n and p swapped."""
     src_p, src_n = ring.pin(15, "out_p"), ring.pin(15, "out_n")
     top_p, top_n = ring.pin(0, "in_p"), ring.pin(0, "in_n")
     x = top_p[0] - TURN_APART
@@ -1403,9 +1416,10 @@ def turn_left(ring, routes):
     route.add(MET2, src_p[0], src_p[1], latch_tap(ring, 15, "p")[0], src_p[1])
     route.add(MET2, x, src_p[1], x, top_p[1])
     route.add(MET2, x, top_p[1], top_p[0], top_p[1])
+    x = top_n[0] + TURN_DOGLEG
     route = routes["n", 15]
-    route.add(MET2, src_n[0], src_n[1], latch_tap(ring, 15, "n")[0], src_n[1])
-    bridge_vertical(route, top_n[0], src_n[1], top_n[1], src_p[1])
+    route.add(MET2, max(x, src_n[0]), src_n[1], latch_tap(ring, 15, "n")[0], src_n[1])
+    dogleg(route, x, top_n[0], src_n[1], top_n[1], ring.ya + ring.row - DOGLEG_DEPTH, src_p[1])
 
 
 def pad_links(ring, routes):
