@@ -82,8 +82,8 @@ WIRE2        = 140     # met2 line
 # edge YN towards the vss rail, pfets from YP towards the vdd rail. Gate
 # contacts of nfets sit in row R1 of the band, those of pfets in R3, and R2
 # carries the ring's links on met2.
-WN_MAX    = 1650
-WP_MAX    = 2000
+WN_MAX    = 2200
+WP_MAX    = 2500
 TAP_HALF  = 170
 TAP_GAP   = 270
 RAIL_HALF = 240
@@ -169,6 +169,15 @@ def fingers(width, count):
 def finger_count(device):
     limit = WN_MAX if device.kind == "n" else WP_MAX
     return max(1, math.ceil(device.width / limit))
+
+
+def stack_fingers(device, count):
+    """Finger widths of a stack device drawn in a set count of fingers."""
+    widths = fingers(device.width, count)
+    if widths[0] > (WN_MAX if device.kind == "n" else WP_MAX):
+        sys.exit(f"draw_core: {device.name} ({device.width} nm) no longer fits {count} fingers; "
+                 f"widen the row (WN_MAX, WP_MAX)")
+    return widths
 
 
 # ----------------------------------------------------------------------------
@@ -412,6 +421,13 @@ def pad(sheet, x, y, metal=False):
         mcon(sheet, x, y)
 
 
+def track_mcon(sheet, x, edge, y, pad=PAD_M1):
+    """mcon at (x, y) on a column's li1, carried from the band edge in case the column is shallower."""
+    end = y + CONTACT // 2 if y > edge else y - CONTACT // 2
+    vline(sheet, LI, x, edge, end, LI_WIDTH)
+    mcon(sheet, x, y, pad=pad)
+
+
 def column_mcon(sheet, chain, item, depth=None):
     """mcon and met1 pad on a column's li1, at its first licon unless told."""
     top = DIFF_END if depth is None else depth
@@ -461,6 +477,8 @@ def reach_to(row, y):
 # its complement. Both put their out drain at x = 0 and land their input link
 # IN_OFFSET to its left on R2, so every link between halves has one length.
 IN_OFFSET   = 430
+N_STACK     = (2, 1, 1)   # fingers of foot, input and dummy in the n stack
+P_STACK     = (4, 2, 2)   # fingers of head, input and dummy in the p stack
 EN_TRACK    = 900      # en line over the stack row, from the band edge
 TIE_GAP     = 150
 
@@ -485,15 +503,16 @@ def gate_pair(chain_n, chain_p, device_n, device_p, count=1):
     return pair
 
 
-def stack_items(chain, foot, pull, dummy, rail, inner, out):
-    """Foot fingers split to both ends, input and dummy fingers around the out drains."""
-    count = finger_count(foot)
-    widths = fingers(foot.width, count)
+def stack_items(chain, foot, pull, dummy, rail, inner, out, counts):
+    """Foot fingers split to both ends, input and dummy fingers around the out drains.
+
+    counts gives the fingers of foot, input and dummy, as the half's drawing has them.
+    """
+    count = counts[0]
+    widths = stack_fingers(foot, count)
     left, right = widths[:(count + 1) // 2], widths[(count + 1) // 2:]
-    pulls = [(pull, width) for width in fingers(pull.width, finger_count(pull))]
-    pulls += [(dummy, width) for width in fingers(dummy.width, finger_count(dummy))]
-    if len(pulls) % 2:
-        sys.exit(f"draw_core: {pull.name} and {dummy.name} need an even count of fingers in all")
+    pulls = [(pull, width) for width in stack_fingers(pull, counts[1])]
+    pulls += [(dummy, width) for width in stack_fingers(dummy, counts[2])]
     first = rail if len(left) % 2 else inner
     if not (chain.items and chain.items[-1].kind == "col" and chain.items[-1].net == first):
         chain.col(first, li="rail" if first == rail else "jumper")
@@ -574,9 +593,8 @@ def n_half(sheet, devices, x_out, initial=False):
     y_en = n.col("en_n", li=f"band:{R2 + LI_WIDTH // 2}")
     a_en = n.gate(d["xen_n_n1"], d["xen_n_n1"].width, reach=BAND)
     n.col("vss", li="rail")
-    feet, inputs, dummies, outs = stack_items(n, d["xn_foot"], d["xn_in"], d["xn_dummy"], "vss", "foot_n", "out_n")
-    if len(inputs) != 1 or len(dummies) != 1 or len(feet["left"]) != 1 or len(feet["right"]) != 1:
-        sys.exit("draw_core: the n stack is drawn for one input, one dummy and two foot fingers")
+    feet, inputs, dummies, outs = stack_items(n, d["xn_foot"], d["xn_in"], d["xn_dummy"], "vss", "foot_n", "out_n",
+                                              N_STACK)
     on_n = outs[0]
     on_n.li = f"band:{YP}"
     for item in inputs + dummies + feet["left"] + feet["right"]:
@@ -643,7 +661,7 @@ def n_half(sheet, devices, x_out, initial=False):
     hline(sheet, LI, y_en.x, y_en_p.x, R2, LI_WIDTH)
     hline(sheet, LI, y_en.x, pad_left, R1, LI_WIDTH)
     line = YP + ENABLE_TRACK
-    mcon(sheet, y_en_p.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    track_mcon(sheet, y_en_p.x, YP, line, pad=(PAD_M1[1], PAD_M1[0]))
     hline(sheet, MET1, y_en_p.x, pad_right, line, WIRE2)
     mcon(sheet, pad_right, R1)
     vline(sheet, MET1, pad_right, R1, line, WIRE1)
@@ -652,7 +670,7 @@ def n_half(sheet, devices, x_out, initial=False):
     # pre_n: Z of the NOR, met1 over the pfet row to the precharge pfet
     hline(sheet, LI, y_pre.x, y_pre_p.x, R2, LI_WIDTH)
     line = YP + PRE_TRACK
-    mcon(sheet, y_pre_p.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    track_mcon(sheet, y_pre_p.x, YP, line, pad=(PAD_M1[1], PAD_M1[0]))
     hline(sheet, MET1, y_pre_p.x, x - 340, line, WIRE2)
     mcon(sheet, x - 340, R3)
     vline(sheet, MET1, x - 340, R3, line, WIRE1)
@@ -756,9 +774,8 @@ def p_half(sheet, devices, x_out, initial=False):
     y_en_p = p_nand.col("en_p", li=f"band:{R2 - LI_WIDTH // 2}")
     a_en_p = p_nand.gate(d["xen_p_p1"], d["xen_p_p1"].width, reach=BAND)
     p_nand.col("vdd", li="rail")
-    feet, inputs, dummies, outs = stack_items(p_stack, d["xp_head"], d["xp_in"], d["xp_dummy"], "vdd", "head_p", "out_p")
-    if len(outs) != 2 or len(feet["left"]) != 2 or len(feet["right"]) != 2:
-        sys.exit("draw_core: the p stack is drawn for two input, two dummy and four head fingers")
+    feet, inputs, dummies, outs = stack_items(p_stack, d["xp_head"], d["xp_in"], d["xp_dummy"], "vdd", "head_p", "out_p",
+                                              P_STACK)
     for item in p_stack.columns():
         if item.net == "vdd":
             item.li = ""
@@ -826,7 +843,7 @@ def p_half(sheet, devices, x_out, initial=False):
     # en_p: li1 to the left head pair, met1 over the nfet row to the right pair
     hline(sheet, LI, y_en_p.x, vdd_left.x, R3, LI_WIDTH)
     line = YN - P_ENABLE_TRACK
-    mcon(sheet, y_en.x, line, pad=(PAD_M1[1], PAD_M1[0]))
+    track_mcon(sheet, y_en.x, YN, line, pad=(PAD_M1[1], PAD_M1[0]))
     hline(sheet, MET1, y_en.x, vdd_right.x, line, WIRE2)
     mcon(sheet, vdd_right.x, R3)
     vline(sheet, MET1, vdd_right.x, line, R3, WIRE1)
@@ -834,7 +851,7 @@ def p_half(sheet, devices, x_out, initial=False):
 
     # pre_p: met1 over the nfet row to the precharge nfet
     line = YN - P_PRE_TRACK
-    mcon(sheet, y_pre.x, line, pad=PAD_M1)
+    track_mcon(sheet, y_pre.x, YN, line, pad=PAD_M1)
     hline(sheet, MET1, y_pre.x, x - 340, line, WIRE2)
     mcon(sheet, x - 340, R1)
     vline(sheet, MET1, x - 340, line, R1, WIRE1)
@@ -1248,7 +1265,7 @@ TRACK_PITCH = 640      # met4 feedback tracks
 BAND_TRACKS = (1600, 1600)   # the band between the rows: below and above their shared vss rail
 LABEL_INSET = 300
 TURN_APART  = 400      # the second turn's rise from the first's landing
-TURN_DOGLEG = 255      # the hopping turn's rise from its own landing until it enters the landing lane; its met3 hop lies beside the out pins
+HOP_CLEAR   = VIA1_M2[0] // 2 + 140 + 185   # a met3 hop's via pads from an out pin's centre
 DOGLEG_DEPTH = 1300    # where the first turn steps back to its landing, from the rail between the rows
 ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_n": "en_n", "en_p": "en_p"}
 
@@ -1396,7 +1413,9 @@ def turn_right(ring, routes):
     """
     src_p, src_n = ring.pin(7, "out_p"), ring.pin(7, "out_n")
     land_p, land_n = landing(ring, 8, "in_p"), landing(ring, 8, "in_n")
-    x = land_p[0] - TURN_DOGLEG
+    x = src_p[0] + HOP_CLEAR
+    if x > land_p[0]:
+        raise RuntimeError("no room for the right turn's hop")
     route = routes["p", 7]
     route.add(MET2, min(x, src_p[0]), src_p[1], latch_tap(ring, 7, "p")[0], src_p[1])
     dogleg(route, x, land_p[0], src_p[1], land_p[1], ring.ya + ring.row + DOGLEG_DEPTH, src_n[1])
@@ -1416,7 +1435,9 @@ def turn_left(ring, routes):
     route.add(MET2, src_p[0], src_p[1], latch_tap(ring, 15, "p")[0], src_p[1])
     route.add(MET2, x, src_p[1], x, top_p[1])
     route.add(MET2, x, top_p[1], top_p[0], top_p[1])
-    x = top_n[0] + TURN_DOGLEG
+    x = src_n[0] - HOP_CLEAR
+    if x < top_n[0]:
+        raise RuntimeError("no room for the left turn's hop")
     route = routes["n", 15]
     route.add(MET2, max(x, src_n[0]), src_n[1], latch_tap(ring, 15, "n")[0], src_n[1])
     dogleg(route, x, top_n[0], src_n[1], top_n[1], ring.ya + ring.row - DOGLEG_DEPTH, src_p[1])
