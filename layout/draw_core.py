@@ -1,7 +1,6 @@
 # ============================================================================
 # draw_core.py   Layout of the NORA ring core on SKY130
 # ============================================================================
-import itertools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -63,8 +62,6 @@ ENDCAP       = 130
 LI_WIDTH     = 170
 LI_SPACE     = 170
 LI_OVER      = 80      # li1 beyond a licon along a strap
-M1_SPACE     = 140
-M2_SPACE     = 140
 PAD          = (270, 350)   # poly pad of a gate contact
 PAD_M1       = (320, 290)   # met1 over an mcon
 VIA1_M1      = (260, 320)
@@ -479,8 +476,6 @@ def reach_to(row, y):
 IN_OFFSET   = 430
 N_STACK     = (2, 1, 1)   # fingers of foot, input and dummy in the n stack
 P_STACK     = (4, 2, 2)   # fingers of head, input and dummy in the p stack
-EN_TRACK    = 900      # en line over the stack row, from the band edge
-TIE_GAP     = 150
 
 
 @dataclass
@@ -492,15 +487,6 @@ class Half:
     high: int = 0
     pins: dict = field(default_factory=dict)
     marks: dict = field(default_factory=dict)
-
-
-def gate_pair(chain_n, chain_p, device_n, device_p, count=1):
-    """Append one shared-poly gate to an nfet and a pfet chain."""
-    pair = []
-    for chain, device in ((chain_n, device_n), (chain_p, device_p)):
-        for width in fingers(device.width, count):
-            pair.append(chain.gate(device, width, reach=BAND))
-    return pair
 
 
 def stack_items(chain, foot, pull, dummy, rail, inner, out, counts):
@@ -1189,7 +1175,6 @@ SLOTS = {
     "start_pulse": 6, "start_pulse_b": 9, "static_b": 10, "outb_p": 11, "outb_n": 12,
     "phase": 13, "static": 14,
 }
-FREE_SLOTS = (7, 8)
 
 
 def slot_x(number):
@@ -1263,6 +1248,7 @@ MET5_WIDTH  = 1600
 MET5_PITCH  = 3200
 TRACK_PITCH = 640      # met4 feedback tracks
 BAND_TRACKS = (1600, 1600)   # the band between the rows: below and above their shared vss rail
+BAND_CAPACITY = 6      # band tracks that fit without a channel between the rows
 LABEL_INSET = 300
 TURN_APART  = 400      # the second turn's rise from the first's landing
 HOP_CLEAR   = VIA1_M2[0] // 2 + 140 + 185   # a met3 hop's via pads from an out pin's centre
@@ -1273,13 +1259,15 @@ ELEMENT_NETS = {"out_n": "n", "out_p": "p", "outb_n": "nb", "outb_p": "pb", "en_
 class Ring:
     """Ring geometry: x from the left dummy's side, y from the bottom edge."""
 
-    def __init__(self, plan, element, latch, initial=None):
+    def __init__(self, plan, element, latch, initial=None, channel=0):
         self.initial = initial or element
         self.w = plan.width
         self.row = 2 * LANE
         self.bus = BUS_FIRST + (len(BUS_NETS) - 1) * BUS_PITCH + BUS_WIDTH // 2 + BUS_CLEAR
+        self.channel = channel
         self.ya = self.bus
-        self.total = 2 * self.bus + 2 * self.row
+        self.yb = self.ya + self.row + channel
+        self.total = 2 * self.bus + 2 * self.row + channel
         self.core = (ROW + 2) * self.w
         self.element, self.latch = element, latch
 
@@ -1292,8 +1280,8 @@ class Ring:
         if half == 0:
             return db.Trans(db.Trans.M0, x, self.ya + self.row) if turned else db.Trans(x, self.ya)
         if turned:
-            return db.Trans(db.Trans.R180, x + self.w, self.ya + 2 * self.row)
-        return db.Trans(db.Trans.M90, x + self.w, self.ya + self.row)
+            return db.Trans(db.Trans.R180, x + self.w, self.yb + self.row)
+        return db.Trans(db.Trans.M90, x + self.w, self.yb)
 
     def trans(self, index):
         return self.trans_at(self.column(index), index // ROW, index % 2 == 1)
@@ -1323,8 +1311,13 @@ class Ring:
 
     def lane_y(self, lane, y):
         """Global y of lane-frame height y in lane 0 to 3."""
-        base = self.ya + (lane // 2) * self.row
+        base = self.yb if lane // 2 else self.ya
         return base + (y if lane % 2 == 0 else self.row - y)
+
+    def rails(self, net=None):
+        """y of every rail of net (vss, vdd or both), row A then row B."""
+        return [base + k * LANE for base in (self.ya, self.yb) for k in range(3)
+                if net is None or (k % 2 == 0) == (net == "vss")]
 
 
 @dataclass
@@ -1418,7 +1411,7 @@ def turn_right(ring, routes):
         raise RuntimeError("no room for the right turn's hop")
     route = routes["p", 7]
     route.add(MET2, min(x, src_p[0]), src_p[1], latch_tap(ring, 7, "p")[0], src_p[1])
-    dogleg(route, x, land_p[0], src_p[1], land_p[1], ring.ya + ring.row + DOGLEG_DEPTH, src_n[1])
+    dogleg(route, x, land_p[0], src_p[1], land_p[1], ring.yb + DOGLEG_DEPTH, src_n[1])
     x = land_n[0] + TURN_APART
     route = routes["n", 7]
     route.add(MET2, src_n[0], src_n[1], latch_tap(ring, 7, "n")[0], src_n[1])
@@ -1457,10 +1450,12 @@ def pad_links(ring, routes):
         nxt = (index + 1) % ELEMENTS
         x, y = ring.pin(nxt, "in_" + polarity)
         x_stub = ring.at(nxt, STUB_X[polarity], 0)[0]
-        lane_low = ring.ya + ((y - ring.ya) // LANE) * LANE
+        lane_low = max(rail for rail in ring.rails() if rail <= y)
         down_room, up_room = y - (lane_low + STUB_END), lane_low + LANE - STUB_END - y
         if short > down_room + up_room:
-            raise RuntimeError(f"no room to pad link {polarity}{index}")
+            print(f"draw_core: link {polarity}{index} stays {(short - down_room - up_room) / 1000:.2f} um short, "
+                  f"no room in its lane")
+            short = down_room + up_room
         down = min(down_room, max(short // 2, short - up_room))
         route.add(MET2, x_stub, y - down, x_stub, y + short - down)
     return target
@@ -1511,7 +1506,8 @@ def plan_feedback(ring):
     for link in links:
         short = target - link.route.length()
         zone, x0, x1 = link.pieces[-1]
-        y = track_y(ring, zone, tracks[id(link), 0])
+        link.track = tracks[id(link), 0]
+        y = track_y(ring, zone, link.track)
         if short > 0:
             end = x1 + short if x1 >= x0 else x1 - short
             link.route.add(MET4, x1, y, end, y)
@@ -1557,9 +1553,11 @@ def feedback_route(ring, link, tracks):
 
 def track_y(ring, zone, number):
     """met4 tracks: zones 0 and 1 fill each row from its middle rail outwards, zone 2 the band between the rows."""
+    if zone == 2 and ring.channel:
+        return ring.ya + ring.row + (number + 1) * TRACK_PITCH
     if zone == 2:
         return ring.ya + ring.row - BAND_TRACKS[0] + number * TRACK_PITCH
-    middle = ring.ya + zone * ring.row + LANE
+    middle = (ring.yb if zone else ring.ya) + LANE
     step = (number // 2 + 1) * TRACK_PITCH
     return middle - step if number % 2 == 0 else middle + step
 
@@ -1583,8 +1581,19 @@ BUS_PINS = {"precharge": "precharge", "precharge_b": "precharge_b", "enable": "e
             "enable_b": "enable_b", "static": "static", "static_b": "static_b"}
 
 
+def make_ring(plan, cells):
+    """The ring's geometry, with a channel between the rows if its feedback needs more band tracks than fit."""
+    args = (plan, cells["nora_element"], cells["sync_latch"], cells["nora_initial"])
+    ring = Ring(*args)
+    links, _ = plan_feedback(ring)
+    count = 1 + max((link.track for link in links if link.pieces[0][0] == 2), default=-1)
+    if count > BAND_CAPACITY:
+        ring = Ring(*args, channel=(count + 1) * TRACK_PITCH)
+    return ring
+
+
 def draw_ring(layout, cells, plan):
-    ring = Ring(plan, cells["nora_element"], cells["sync_latch"], cells["nora_initial"])
+    ring = make_ring(plan, cells)
     sheet = Sheet(layout, "ring16")
     top = sheet.cell
     report = {}
@@ -1691,9 +1700,9 @@ def draw_ring(layout, cells, plan):
 
     # power straps at both ends, on every rail of their net
     for net, distance in STRAPS.items():
-        rails = [ring.ya + k * LANE for k in range(5) if (k % 2 == 0) == (net == "vss")]
+        rails = ring.rails(net)
         for x in (-distance, ring.core + distance):
-            vline(sheet, MET3, x, ring.ya - 1000, ring.ya + 2 * ring.row + 1000, STRAP_WIDTH)
+            vline(sheet, MET3, x, ring.ya - 1000, ring.yb + ring.row + 1000, STRAP_WIDTH)
             for y in rails:
                 hline(sheet, MET1, min(x, 0) - STRAP_WIDTH // 2, max(x, ring.core) + STRAP_WIDTH // 2, y, 2 * RAIL_HALF)
                 for dx in (-300, 300):
