@@ -1481,7 +1481,7 @@ class Feedback:
 
 
 def plan_feedback(ring):
-    """Routes of every feedback link, padded to one length.
+    """Routes of every feedback link, padded to within LINK_SPREAD of the longest.
 
     A link within one row runs on a met4 track near that row's middle rail; a
     link between the rows runs on a track of the band between them.
@@ -1495,11 +1495,11 @@ def plan_feedback(ring):
         link.pieces = [(zone, src[0], dst[0])]
     pads = {id(link): 0 for link in links}
     for _ in range(20):
-        tracks = pack_tracks(links, pads)
+        tracks = pack_tracks(ring, links, pads)
         for link in links:
             link.route = feedback_route(ring, link, tracks)
-        target = max(link.route.length() for link in links)
-        fresh = {id(link): target - link.route.length() for link in links}
+        target = -(-max(link.route.length() for link in links) * 100 // LINK_SPREAD) * 10
+        fresh = {id(link): max(0, target - link.route.length()) for link in links}
         if fresh == pads:
             break
         pads = {key: max(value, pads[key]) for key, value in fresh.items()}
@@ -1509,21 +1509,30 @@ def plan_feedback(ring):
         link.track = tracks[id(link), 0]
         y = track_y(ring, zone, link.track)
         if short > 0:
-            end = x1 + short if x1 >= x0 else x1 - short
-            link.route.add(MET4, x1, y, end, y)
+            for start, end in pad_pieces(ring, x0, x1, short):
+                link.route.add(MET4, start, y, end, y)
     return links, target
 
 
-def pack_tracks(links, pads):
+def pad_pieces(ring, x0, x1, pad):
+    """Track padding: on beyond x1 as far as the power straps, the rest back beyond x0."""
+    low, high = -STRAPS["vss"], ring.core + STRAPS["vss"]
+    if x1 >= x0:
+        ahead = min(pad, high - x1)
+        pieces = [(x1, x1 + ahead), (x0, x0 - (pad - ahead))]
+    else:
+        ahead = min(pad, x1 - low)
+        pieces = [(x1, x1 - ahead), (x0, x0 + (pad - ahead))]
+    return [(start, end) for start, end in pieces if start != end]
+
+
+def pack_tracks(ring, links, pads):
     """Left-edge packing of every piece on its zone's tracks, lengthened by its pad."""
     spans = {0: [], 1: [], 2: []}
     for link in links:
         for number, (zone, x0, x1) in enumerate(link.pieces):
-            low, high = min(x0, x1), max(x0, x1)
-            if x1 >= x0:
-                high += pads[id(link)]
-            else:
-                low -= pads[id(link)]
+            ends = [x0, x1] + [end for piece in pad_pieces(ring, x0, x1, pads[id(link)]) for end in piece]
+            low, high = min(ends), max(ends)
             spans[zone].append((low, high, id(link), number))
     tracks = {}
     for zone, items in spans.items():
