@@ -24,7 +24,7 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-The figures below are simulated on the schematic: no block is drawn yet, so nothing is extracted. The whole and ring bench rows come from `signoff sim signoff/snipt.toml BENCH --corner C` runs after the Stop path was lengthened (SNIPT design notes, "Readings ended in the first revolution"). The single_shot row comes from the last CI sign-off run, one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs. The stock build and the faster build of the design machine give the same figures (SNIPT design notes, "Benches too slow for the stock ngspice"). The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
+The figures below are simulated on the schematic. The ring core is drawn (see Ring layout below) but is not yet part of the sign-off configuration, so no row is extracted. The whole and ring bench rows come from `signoff sim signoff/snipt.toml BENCH --corner C` runs after the Stop path was lengthened (SNIPT design notes, "Readings ended in the first revolution"). The single_shot row comes from the last CI sign-off run, one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs. The stock build and the faster build of the design machine give the same figures (SNIPT design notes, "Benches too slow for the stock ngspice"). The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -47,6 +47,43 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and 
 The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A netlist of `rtl/` synthesised by Yosys on the kit's standard cells, unrouted, draws 1.40 to 1.63 mW at tt in OpenSTA's report_power (40 MHz reference, 138 MHz counter clock, activity 0.1 to 0.2; an estimate, not simulated), so SNIPT likely draws 7.5 to 7.8 mW, close to the 8 mW limit. The row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
 
 The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold both reviews of the plan.
+
+## Ring layout
+
+The ring core is drawn by `layout/draw_core.py` (`make layout`, GDS in build/layout), which reads every width and length from the SPICE decks, and each cell holds DRC and LVS in `signoff run signoff/CELL.toml --only drc,lvs`. An element is two half-rows of 7.18 um that share the n-well. The n-half is drawn as a domino gate: precharge pfet and keeper over the nfet stack, the output inverter on one poly, and the two NOR gates. The p-half is its complement, turned over. Both out drains sit at one x, and the sync latch, a cell of its own, is placed over the right end of the slice with one part beside each out drain. Row A holds elements 0 to 7 from left to right and row B elements 8 to 15 from right to left above it, with tied dummy slices at both ends of both rows.
+
+The cells are listed in the following table.
+
+| Cell | Size (um) | Contents |
+|---|---|---|
+| nora_element | 10.72 x 14.36 | n-half and p-half of one element |
+| nora_initial | 10.72 x 14.36 | element 0, with its start devices where the element has its dummies |
+| sync_latch | 3.45 x 14.36 | placed over the right end of its element's slice |
+| ring16 | 113.60 x 45.32 | 16 slices, 4 tied dummy slices, links, feedback, buses and power straps |
+
+The links run on met2 along the middle of the half-rows. The two row-end turns climb two half-rows, so every straight link carries a met2 stub that brings it within 9.5% of the longest turn. Feedback runs on met3 to met4 tracks, within a row or in the band between the rows. The buses are met2 lines below row A and above row B, each fed at the middle of its taps by a met5 trunk and met4 branches.
+
+The drawn lengths and the wire capacitance of the extracted ring (`signoff extract signoff/ring16.toml ring16`, total parasitic capacitance of each net, lowest to highest element) are given in the following table.
+
+| Net | Drawn length (um) | Wire (fF) |
+|---|---|---|
+| out_n (n0 to n15), links and latch included | 16.16, turns 17.05 to 17.70 | 5.83 to 6.97 |
+| out_p (p0 to p15) | as out_n | 6.15 to 7.22 |
+| out_n to out_p of one element | | 0.32, turn elements 0.94 and 1.10 |
+| outb_n (nb0 to nb15), feedback | 42.9 to 46.9 (met3 6.0 to 22.7) | 10.1 to 14.0 |
+| outb_p (pb0 to pb15), feedback | as outb_n | 11.0 to 14.7 |
+| buses | | 66.7 (static_b) to 89.5 (precharge) |
+
+The extracted figures at tt are given in the following table, each against the schematic with no wire.
+
+| Bench | Extracted | Schematic | Unit |
+|---|---|---|---|
+| element_chain_tb, delay of one element (benches/blocks/element_chain_tb.sp on the nora_element configuration) | 57.7 | 51.3 | ps |
+| ring_alone_tb, LSB (snipt.toml with the ring16 cell drawn) | 72.9 | 52.1 | ps |
+| ring, LSB (the same configuration, no mismatch samples) | 73.1 | | ps |
+| ring, power of the ring bench | 6.27 | | mW |
+
+The ring bench on the extracted ring counts no start-up fault at tt, sf and fs. At ss it ends after four revolutions in ring order, one short of what its measurement needs, and at ff its output file holds a repeated time point, so neither corner gives figures yet. The extracted LSB misses lsb_fine (60 ps) by 13 ps. Most of the gap is wire on out_n and out_p: with that wire taken out of the extracted netlist the ring-alone bench gives 50.3 ps, so each fF on every out net costs about 3.9 ps. Of the wire on each out net about 1.6 fF lies in the element, 0.5 to 0.6 fF in the next element's input, 1.65 fF in the latch, which is fed across both half-rows by one met2 crossover for each net, and 2.1 to 2.5 fF in the link with its stub (cell extractions of nora_element and sync_latch against ring16).
 
 ## Use
 
