@@ -2,13 +2,14 @@
 # Makefile   SNIPT build, simulation and tests
 # ============================================================================
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 COSIM   := $(BUILD)/snipt_cosim.vvp
 RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
 BLOCK_BENCHES := ring_alone_tb input_buffer_tb tspc_div8_tb element_chain_tb initial_chain_tb latch_hold_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks crossings mismatch test clean
+.PHONY: all sim blocks crossings mismatch layout layout-png test clean
 
 all: $(COSIM)
 
@@ -69,11 +70,21 @@ mismatch: $(COSIM)
 	  | tee $(BUILD)/mismatch.log
 
 # ----------------------------------------------------------------------------
+# Layout of the ring core, GDS in build/layout
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
+
+# Picture of the ring for the documents, doc/ring16_layout.png
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py
+
+# ----------------------------------------------------------------------------
 # Tests, sign-off and the open items
 # ----------------------------------------------------------------------------
 # Every configuration runs even after a failure, and the open items are
 # printed last, so a failing run still shows what stands open.
-test: $(COSIM)
+test: $(COSIM) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
