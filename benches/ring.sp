@@ -20,12 +20,13 @@ vbench vdd_bench 0 {vdd}
 * 95 ns before Start, on the same phase to Start as a free-running one.
 .param t_ref   = {t_start - 95n}
 .param t_again = {t_start + 3n}
-* The Stop path is 21 to 24 tp longer than the Start path, so the ring runs
-* at least 7.5 ns + 21 tp from its first firing to the freeze. For an LSB of
-* 110 ps, the slowest corner with room for extraction, that holds the five
-* whole revolutions that snipt.ring needs and the two LSB it leaves out before
-* the freeze. snipt.ring fails on a slower ring rather than measure fewer.
-.param t_stop  = {t_start + 7.5n}
+* The Stop path is over 20 tp longer than the Start path, so the ring runs
+* at least 9 ns + 20 tp from its first firing to the freeze. Up to an LSB of
+* 145 ps, beyond the extracted ring at any corner or crossing, that holds the
+* five whole revolutions that snipt.ring needs and the two LSB it leaves out
+* before the freeze. snipt.ring fails on a slower ring rather than measure
+* fewer.
+.param t_stop  = {t_start + 9n}
 .param t_end   = {t_stop + 50n}
 .param edge    = 200p
 
@@ -142,7 +143,9 @@ while index < 16
 end
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* Twelve digits keep two time points near 10 us that lie femtoseconds apart
+* (a breakpoint of the reference) from printing as the same time.
+option numdgt=12
 wrdata ring.dat start stop vdd ivdd enable
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15

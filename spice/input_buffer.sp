@@ -168,9 +168,11 @@ xpulse_b_nb   pulse_b_m     pulse_late_b  vss          vss sky130_fd_pr__nfet_01
 * ----------------------------------------------------------------------------
 * A zero interval must freeze the ring a few tp after the end of its first
 * revolution, so that N0 and every reading end after the start-up skew of
-* element 0 has settled. Thirteen stacked stages and a plain one hold the Stop
-* path 21 to 24 tp behind the Start path at the five corners. Only the fall of
-* stopped_b is timed; the chain recovers in Precharge, long before Arm.
+* element 0 has settled. Seventeen stacked stages and a plain one hold the
+* Stop path about 23 to 30 extracted tp behind the Start path at the five
+* corners; the drawn ring runs a quarter slower than its schematic, which four
+* of the stages pay for. Only the fall of stopped_b is timed; the chain
+* recovers in Precharge, long before Arm.
 
 xstop_d1_p1   stop_d1_hp    stopped_b     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
 xstop_d1_p2   stop_d1       stopped_b     stop_d1_hp   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
@@ -224,8 +226,24 @@ xstop_d13_p1  stop_d13_hp   stop_d12      vdd          vdd sky130_fd_pr__pfet_01
 xstop_d13_p2  stop_d13      stop_d12      stop_d13_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
 xstop_d13_n1  stop_d13      stop_d12      stop_d13_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
 xstop_d13_n2  stop_d13_fn   stop_d12      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
-xstop_d14_p   stop_late_b   stop_d13      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fine step of the Stop path
-xstop_d14_n   stop_late_b   stop_d13      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xstop_d14_p1  stop_d14_hp   stop_d13      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d14_p2  stop_d14      stop_d13      stop_d14_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d14_n1  stop_d14      stop_d13      stop_d14_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d14_n2  stop_d14_fn   stop_d13      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d15_p1  stop_d15_hp   stop_d14      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d15_p2  stop_d15      stop_d14      stop_d15_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d15_n1  stop_d15      stop_d14      stop_d15_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d15_n2  stop_d15_fn   stop_d14      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d16_p1  stop_d16_hp   stop_d15      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d16_p2  stop_d16      stop_d15      stop_d16_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d16_n1  stop_d16      stop_d15      stop_d16_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d16_n2  stop_d16_fn   stop_d15      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d17_p1  stop_d17_hp   stop_d16      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stack like the element foot, tracks tp
+xstop_d17_p2  stop_d17      stop_d16      stop_d17_hp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as p1
+xstop_d17_n1  stop_d17      stop_d16      stop_d17_fn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of p1
+xstop_d17_n2  stop_d17_fn   stop_d16      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as n1
+xstop_d18_p   stop_late_b   stop_d17      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fine step of the Stop path
+xstop_d18_n   stop_late_b   stop_d17      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 xrun_b_pa     run_enable_b  arm           vdd          vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ drives the output inverter
 xrun_b_pb     run_enable_b  stop_late_b   vdd          vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ same as pa
 xrun_b_na     run_enable_b  arm           run_b_m      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ two in series
