@@ -169,7 +169,7 @@ xpulse_b_nb   pulse_b_m     pulse_late_b  vss          vss sky130_fd_pr__nfet_01
 * A zero interval must freeze the ring a few tp after the end of its first
 * revolution, so that N0 and every reading end after the start-up skew of
 * element 0 has settled. Seventeen stacked stages and a plain one hold the
-* Stop path about 23 to 30 extracted tp behind the Start path at the five
+* Stop path 21 to 24 extracted tp behind the Start path at the five
 * corners; the drawn ring runs a quarter slower than its schematic, which four
 * of the stages pay for. Only the fall of stopped_b is timed; the chain
 * recovers in Precharge, long before Arm.
