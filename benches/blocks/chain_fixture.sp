@@ -54,7 +54,7 @@ xl5 n5 p5 static static_b vdd 0 sync_latch
 xl6 n6 p6 static static_b vdd 0 sync_latch
 
 .options trtol=1 klu
-.tran 1p 4n
+.tran 100p 4n 0 20p
 
 * ----------------------------------------------------------------------------
 * Delay of element 2, each half from the other half of element 1

@@ -37,7 +37,7 @@ xla na pa static static_b vdd 0 sync_latch
 xlb nb pb static static_b vdd 0 sync_latch
 
 .options trtol=1 klu
-.tran 10p 104n
+.tran 100p 104n 0 1n
 
 * ----------------------------------------------------------------------------
 * Worst level of each node during Static, as a share of half the supply

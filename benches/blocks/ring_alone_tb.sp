@@ -33,7 +33,7 @@ xr start_pulse start_pulse_b precharge precharge_b enable enable_b static static
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdd 0 ring16
 
 .options trtol=1 klu
-.tran 1p 13.5n
+.tran 100p 13.5n 0 100p
 
 * ----------------------------------------------------------------------------
 * Precharge bus, falls at 2 ns and rises at 12.5 ns
