@@ -171,6 +171,15 @@ At tt (``signoff sim``, one run on one core each) the whole bench now takes
 the ring bench 131 s and 23 s (12,819 points). The figures of the CI
 sign-off run on the stock build equal those of the session build.
 
+The logic's output delay in the whole bench was later raised from 200 ps to
+1 ns, and the largest step with it. Every logic output moves on a reference
+edge and is not needed for 11.5 ns, so nothing changes but the idle steps:
+at tt the run took 12,718 points against 21,070 and gave the same codes
+(``signoff sim signoff/snipt.toml whole --corner tt``, schematic). Raising
+trtol to 2 or 3 changes nothing, since ngspice holds it at 1 with XSPICE
+devices in the deck (same bench on the extracted ring at tt and ss, equal
+points and codes).
+
 
 11. Spacing set by element mismatch
 ===================================
@@ -675,3 +684,119 @@ the interval:
 With the Stop edge 400 ps ahead of Start, the ring still runs until the
 delayed freeze, and the raw code of 17 lies below N0 (24), so the reading is
 flagged underrange.
+
+14. Extracted ring twice as slow as its schematic
+=================================================
+
+The first drawing of the element placed every PMOS in one row and every NMOS
+in another, with a routing channel between them in which each net was a
+track across the cell, and the sync latch stood in a slice of its own beside
+the element. The ring passed DRC and LVS, but the ring bench on the extracted
+ring (``signoff sim`` at tt with ring16 listed by its layout) gave an LSB of
+124 ps against 49 ps for the same schematic without wire estimates, and one
+start-up fault each at sf and fs. Removing groups of parasitic capacitors
+from the extracted netlist put nearly all of the loss on the dynamic nodes:
+with the wire of out_n and out_p removed the LSB was 53.8 ps, and each fF on
+them cost about 4.6 ps. They carried 14.3 and 17.6 fF of wire, from the
+channel tracks, the 16 um run to the latch and 3.6 fF of coupling between
+out_n and out_p, which counts twice because the two switch in opposite
+directions. The schematic's estimate had been 2 fF.
+
+The element is now drawn as two half-rows that share the n-well. Each half
+is laid out like a domino gate in a standard cell: the precharge device and
+keeper over the evaluation stack with the out drains at one x, the output
+inverter on one poly, and the NOR or NAND gates beside it, with local wiring
+on li1. The latch cell sits over the end of the slice with one part beside
+each out drain, and the slice pitch fell from 20.75 to 10.72 um. The out nets
+now carry 5.8 to 7.2 fF of wire and 0.32 fF of coupling, and the ring bench
+on the extracted ring gives 73.1 ps and 6.26 mW at tt with no fault at any
+corner (``signoff sim signoff/snipt.toml ring --corner tt,ss,ff,sf,fs
+--samples 0``). The stretch row lsb_fine (60 ps) is missed by 13 ps. With the
+out-net wire taken out of the extracted netlist the ring-alone bench gives
+50.3 ps, so closing that gap needs a floorplan with the latch built into the
+out drains and lower half-rows, not more tuning of this one.
+
+15. Failures met while drawing the ring core
+============================================
+
+Each failure below was found by the kit's KLayout deck, Magic's rules or LVS
+(``signoff run signoff/CELL.toml --only drc,lvs``) and is mended in
+layout/draw_core.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure
+     - Cause and fix
+   * - met2 notch on a channel track
+     - Two via pads on one track 120 nm apart. Pads closer than 670 nm are
+       bridged.
+   * - licon.7 and diff/tap.10 at the cell sides
+     - Taps reached the cell edge. Taps are inset 0.2 um, contacts 0.12 um
+       inside the tap, and taps end 200 nm inside the slice.
+   * - Stubs of two channels met in the latch (met1.2)
+     - Channels one track pitch apart. They are now 0.48 um apart.
+   * - Stack gate poly short of its pad (poly spacing, open gate)
+     - The endcap stopped the poly. Contacted gates now run into the pad row.
+   * - Open pre_n and pre_p in LVS
+     - The chain placer left the precharge gate far from its drain. A
+       pull-back step keeps paired gates together.
+   * - vss of the upper half-row reached only through the substrate
+     - LVS saw two grounds. Each cell draws a met3 vss strap.
+   * - met3 below minimum area at via stacks, met2 notches at via2 pads
+     - Cells draw only the met2 jog and pad; the ring draws via2, and every
+       stack carries a minimum-area met3 pad.
+   * - Tap contacts overlapping where slices abut mirrored
+     - Contacts sit on a grid symmetric about the slice centre, on a 10 nm
+       slice width.
+   * - precharge shorted to precharge_b, enable to static_b
+     - Bus trunk stacks landed on met3 drops. Trunks keep clear of them, at
+       a 1.1 um pitch that also clears the via4 pads.
+   * - Contacts of cross-gate pads open in LVS
+     - The pads beside the vdd rail had no nitride poly cut. An npc box is
+       drawn over them.
+   * - Open en_n after the resize of the element
+     - xn_pre no longer fitted one finger and the NOR outputs fell short of
+       their met1 tracks. The rows are deeper, stack fingers are set, and
+       li1 reaches the tracks.
+   * - The i+6 planted fault shorted feedback into the rows
+     - It needs 22 band tracks. A channel opens between the rows when more
+       than six are needed.
+   * - Feedback padding ran 10 um outside the ring
+     - Padding goes forward only to the power straps and the rest backward.
+
+16. Freeze margin lost on the drawn ring
+========================================
+
+The Stop path was set on the schematic to freeze the ring 5 to 8 tp after the
+end of its first revolution ("Readings ended in the first revolution"). The
+drawn ring runs about a quarter slower than its schematic, while the
+run-enable chain of the input buffer is not drawn and kept its delay, so on
+the extracted ring the margin fell to 1.43 tp at tt, 0.22 tp at ss and 0.30 tp
+at sf (``signoff sim signoff/snipt.toml ring --corner tt,ss,ff,sf,fs
+--samples 0``). Four more stacked stages of the same kind (seventeen in all)
+bring it to 6.3 (tt), 4.9 (ss), 7.1 (ff), 4.9 (sf) and 8.2 tp (fs) in the
+same run on the extracted ring, and 6.2 to 6.7 tp over the five mismatch
+samples at tt. The planted fault that taps the chain after its third stage
+now cuts about 20 tp.
+
+17. A repeated time point in the ring bench at ff
+=================================================
+
+The first ring bench on the extracted ring at ff stopped with "time does not
+increase at 1.001e-05 s". ngspice had placed two time points a few
+femtoseconds apart at a breakpoint of the reference, and with nine digits
+wrdata printed both as 1.001000000e-05 with different values, which the
+reader rightly refuses. The bench now writes twelve digits.
+
+18. Block benches held to 1 ps steps
+====================================
+
+The ring-alone bench took 13,556 time points and over five minutes a corner
+on the extracted ring, because its ``.tran 1p 13.5n`` makes ngspice take
+1 ps as the largest step as well. With ``.tran 100p 13.5n 0 100p`` the step
+follows the truncation error at trtol = 1, as in the ring bench, and the run
+takes 767 points and 41 s at tt. The LSB moved from 72.94 to 73.15 ps and the
+bus delays and skews by under 1.3 ps. The chain and latch benches got the same
+change (the element delay moved by 0.5%, the latch level not at all).
