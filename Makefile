@@ -38,36 +38,40 @@ blocks:
 # ----------------------------------------------------------------------------
 # Each point is process/vdd/temp. The passive crossings (resistors and
 # capacitors at the other end from the corner's own) are corners of
-# benches/crossings.toml. A failed run is kept in the table; make still
-# returns an error after the table is written.
+# benches/crossings.toml, run beside the plain ss and ff corners while the
+# points run. A failed run is kept in the table; make still returns an error
+# after the table is written.
 CROSSINGS        := ss/1.62/85 ss/1.98/-40 ff/1.98/-40 ff/1.62/85 tt/1.8/-40 tt/1.8/85 \
                     sf/1.8/-40 sf/1.8/85 fs/1.8/-40 fs/1.8/85
-PASSIVES         := ss_rc_low ff_rc_high
+PASSIVES         := ss,ss_rc_low,ff,ff_rc_high
 CROSSING_BENCHES := $(BLOCK_BENCHES) ring whole
+# Runs at once, and cores for each run's benches
+CROSSING_JOBS    ?= 4
+CROSSING_CORES   ?= 2
 
-crossings: $(COSIM)
+crossings: $(COSIM) layout
+	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	status=0; \
-	for point in $(CROSSINGS); do \
-	  set -- $$(echo $$point | tr / ' '); \
+	signoff sim benches/crossings.toml ring ring_alone_tb -j $(CROSSING_CORES) --corner $(PASSIVES) \
+	  --out $(BUILD)/crossings/passives > $(BUILD)/crossings/passives.log 2>&1 & passives=$$!; \
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_JOBS) -I @ sh -c ' \
+	  set -- $$(echo @ | tr / " "); \
 	  name=$$1_$$(echo $$2 | tr . v)V_$$(echo $$3 | tr - m)C; \
-	  signoff sim signoff/snipt.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.log 2>&1 || status=1; \
-	done; \
-	for corner in $(PASSIVES); do \
-	  signoff sim benches/crossings.toml ring ring_alone_tb --corner $$corner \
-	    --out $(BUILD)/crossings/$$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
-	done; \
-	$(PYTHON) -m snipt.crossings $(BUILD)/crossings > doc/crossings.rst; \
+	  signoff sim signoff/snipt.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) \
+	    --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.log 2>&1' || status=1; \
+	wait $$passives || status=1; \
+	$(PYTHON) -m snipt.crossings $(BUILD)/crossings > doc/crossings.rst || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
 # Whole circuit under mismatch at tt, outside CI
 # ----------------------------------------------------------------------------
-mismatch: $(COSIM)
+mismatch: $(COSIM) layout
 	mkdir -p $(BUILD)
 	signoff sim signoff/snipt.toml whole --corner tt --samples 5 --out $(BUILD)/mismatch \
-	  | tee $(BUILD)/mismatch.log
+	  > $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Layout of the ring core, GDS in build/layout
