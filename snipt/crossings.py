@@ -19,15 +19,16 @@ SHOWN = {
     "ring_alone_tb":    ["lsb_ps", "en_skew_f", "pre_skew_r"],
     "input_buffer_tb":  ["pulse_width", "start_path", "stop_path", "started_after",
                          "early_stopped_max"],
-    "tspc_div8_tb":     ["count_error", "half_error", "ring_hold_error", "high_count_error",
-                         "low_count_error", "high_hold_error", "low_hold_error"],
+    "tspc_div8_tb":     ["count_error", "half_error", "ring_hold_error", "power_mw"],
     "element_chain_tb": ["delay_ps"],
     "initial_chain_tb": ["delay_ps"],
     "latch_hold_tb":    ["held_pct"],
 }
-# "bench point: figures" as signoff sim prints it, the point being the corner
-# and any --at settings, e.g. "ring ss temp=85.0 vdd=1.62: lsb_ps=..."
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<point>[^:=]+(?: \w+=[^ :]+)*): (?P<rest>.*)$")
+# "bench point: figures" as signoff sim prints it, the point being the corner,
+# any --at settings and "mismatch" for the range over samples, e.g.
+# "ring ss temp=85.0 vdd=1.62: lsb_ps=...". A long list ends "and N more".
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<point>[^:]+): (?P<rest>.*)$")
+MORE = re.compile(r" and \d+ more$")
 NETLISTS = re.compile(r"^Not a sign-off\. (?P<text>.*?)(?:; runs in .*)?$")
 
 INTRO = """\
@@ -47,7 +48,11 @@ in the same run. The drawn blocks (ring16 and its cells) are simulated
 extracted; the list of runs below says which blocks ran as schematics.
 A bench that failed keeps its line with the failure. The figures are the
 benches' own; the limits they are held to are those of the specification.
+Where a row of the ring bench has mismatch samples, the ring bench also ran
+five fixed-seed samples at the point, and its "mismatch" line gives the range
+over them.
 """
+PASSIVE = re.compile(r"^(?P<base>\w+)_rc_\w+(?P<tail>.*)$")
 
 
 class CrossingError(ValueError):
@@ -57,7 +62,7 @@ class CrossingError(ValueError):
 def split_figures(rest, where):
     """{name: value} from "a=1, b=2"; an unreadable pair is an error."""
     figures = {}
-    for pair in rest.split(", "):
+    for pair in MORE.sub("", rest).split(", "):
         name, sign, value = pair.partition("=")
         if not sign or not name.strip():
             raise CrossingError(f"{where}: cannot read '{pair}'")
@@ -112,12 +117,38 @@ def document(folder):
     for run, (_, netlists) in runs.items():
         parts.append(f"- {run}: {netlists or 'netlist kind not printed'}")
     parts.append("")
+    parts += passives(runs)
     for bench in SHOWN:
         rows = [(run, point, result) for run, (found, _) in runs.items()
                 for name, point, result in found if name == bench]
         if rows:
             parts += [bench, "-" * len(bench), "", table(bench, rows), ""]
     return "\n".join(parts)
+
+
+def passives(runs):
+    """Lines that compare each passive crossing with its plain corner (T7)."""
+    lines = []
+    for run, (found, _) in runs.items():
+        results = {(name, point): result for name, point, result in found}
+        for (name, point), result in results.items():
+            match = PASSIVE.match(point)
+            if not match:
+                continue
+            base = match["base"] + match["tail"]
+            if (name, base) not in results:
+                lines.append(f"- {name} {point}: no {base} run to compare with")
+            elif results[(name, base)] == result:
+                lines.append(f"- {name} {point}: not applicable, every figure equals {base}")
+            else:
+                lines.append(f"- {name} {point}: differs from {base}")
+    if not lines:
+        return []
+    return ["Passive crossings", "-----------------", "",
+            "Each passive crossing against the plain corner of the same run. Where",
+            "every figure is equal, the extracted netlist did not follow the",
+            "resistor and capacitor setting, and the crossing is not applicable.", "",
+            *lines, ""]
 
 
 def main(argv):

@@ -57,3 +57,26 @@ def test_garbled_figure_fails(tmp_path):
 def test_empty_folder_fails_and_prints_nothing(tmp_path, capsys):
     assert crossings.main(["crossings", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_mismatch_point_and_cut_list_are_read(tmp_path):
+    (tmp_path / "tt_1v8V_85C.log").write_text(
+        "ring tt temp=85.0 vdd=1.8: lsb_ps=72.187, faults=0\n"
+        "ring tt temp=85.0 vdd=1.8 mismatch: lsb_ps=71.982..72.49(sigma 0.245), faults=0\n"
+        "tspc_div8_tb tt: count_error=0, power_mw=0.34063 and 40 more\n")
+    found, _ = crossings.read_log(tmp_path / "tt_1v8V_85C.log")
+    assert [point for _, point, _ in found] == [
+        "tt temp=85.0 vdd=1.8", "tt temp=85.0 vdd=1.8 mismatch", "tt"]
+    assert found[1][2]["lsb_ps"] == "71.982..72.49(sigma 0.245)"
+    assert found[2][2]["power_mw"] == "0.34063"
+
+
+def test_passive_crossing_equal_to_its_corner_is_not_applicable(tmp_path):
+    (tmp_path / "passives.log").write_text(
+        "ring ss: lsb_ps=120.69, faults=0\n"
+        "ring ss_rc_low: lsb_ps=120.69, faults=0\n"
+        "ring ff: lsb_ps=53.711, faults=0\n"
+        "ring ff_rc_high: lsb_ps=52.0, faults=0\n")
+    text = crossings.document(tmp_path)
+    assert "- ring ss_rc_low: not applicable, every figure equals ss" in text
+    assert "- ring ff_rc_high: differs from ff" in text
