@@ -83,9 +83,11 @@ stands in ``signoff/pending``).
        trtol = 1 rather than by a maximum step (SNIPT design notes, "Benches
        too slow for the stock ngspice").
      - The whole bench runs 2.35 us, because the second pin reading waits
-       until the first is scaled. At tt it takes 271 s on the stock ngspice
-       that CI runs and 48 s on this machine's session build
-       (``signoff sim signoff/snipt.toml whole --corner tt``).
+       until the first is scaled. On the extracted ring it took 764 to 968 s
+       a corner in the CI run of section 3 (two cores, 71 CPU minutes over
+       the five corners); on the schematic it took 271 s at tt on the stock
+       build of ngspice 45 (SNIPT design notes, "Benches too slow for the
+       stock ngspice").
    * - R10
      - Model delays taken from the ring reproduce its LSB by construction.
      - Minor
@@ -142,6 +144,122 @@ again without simulation. Both held for the plan as written.
      - Pending (logic_power) until the flow exists. A Yosys netlist of the
        logic on the kit's cells, unrouted, draws 1.40 to 1.63 mW at tt in
        OpenSTA (report_power, 40 MHz reference, 138 MHz counter clock, 0.1
-       to 0.2 activity; an estimate), so the ring's 6.13 mW (ring bench, tt,
-       schematic, CI sign-off run) becomes about 7.5 to 7.8 mW, close to the
-       8 mW limit.
+       to 0.2 activity; an estimate), so the ring's 6.26 mW (ring bench, tt,
+       extracted ring, CI run of section 3) becomes about 7.7 to 7.9 mW,
+       close to the 8 mW limit.
+
+3. Second round, after the first transistor cut
+===============================================
+
+A reader who had the specification, the plan, the tool notes and the landed
+project hunted for faults between them. Each finding below was checked
+against signoff's help and the landed benches before it was fixed. "The CI
+run" below is one ``.ci/run`` on a clean clone of commit af103a7 with an
+empty HOME, held to two cores of the design machine with ``taskset -c 0,1``,
+with the ngspice 45 on its PATH; it passed in 3457 s. In that run the ring
+and whole benches simulate ring16 extracted from its drawing (C only); the
+input buffer, divider and bus drivers, which are not drawn, are schematics,
+and signoff's table labels the rows "on the schematic" for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With ring16 drawn, a feedback fault that patches only ring16.sp leaves
+       the drawn ring at k = 3 (or voids the run in LVS), so the fault check
+       reads no faults.
+     - Serious
+     - The feedback-from-i+6 fault patches ring16.sp and draw_core.py
+       together with ``build = "make layout"``. A second fault draws one
+       feedback link to the wrong element in draw_core.py alone.
+     - CI run: feedback_from_i6 caught by startup_faults, 31 to 33 faults
+       over the five corners (33 at tt); feedback_link_misdrawn caught by
+       LVS in ``signoff run signoff/ring16.toml``.
+   * - T2
+     - Elements 1 to 15 are one cell, so a half-width device slows all of
+       them alike and cannot move the model's DNL.
+     - Serious
+     - The model's element bench is an open chain of nora_initial and 15
+       nora_element; the planted slip goes into nora_initial's evaluation
+       path, schematic and drawing together, aimed at the dnl row.
+     - Pending: fault_initial_slip and the model bench (model_bench,
+       snipt:spec:dnl) come with the behavioural model.
+   * - T3
+     - The spacing row averaged each link over all revolutions, so the
+       first revolution's 22.6% (sf) and 48.7% (fs) read as 1.9% and 3.3%.
+     - Serious
+     - spacing_mismatch_pct is the worst adjacent pair of any one
+       revolution in which a reading can end, the first included, and the
+       ring bench also prints the first revolution alone. The Stop path
+       freezes the ring no earlier than the end of the first revolution at
+       every corner (project row freeze_margin), so N0 lies past it.
+     - CI run, extracted ring: spacing_mismatch 13.2% (sf) and 7.7% (fs);
+       freeze_margin 380 to 591 ps over the five corners; mismatch_spacing
+       8.4 to 13.2% under 5 fixed-seed samples at tt; the planted
+       short_stop_path fault caught by freeze_margin (-1288 to -514 ps).
+       ``make crossings``: spacing 7.8 to 15.5% over its ten points
+       (doc/crossings.rst).
+   * - T4
+     - 6.3 mW for the ring and 1.63 mW of unrouted logic leave nothing for
+       routing, and a Liberty estimate is not a transistor figure.
+     - Serious
+     - Only the counter and the sequencer are to be clocked during Run; the
+       power row reads a power bench with the extracted core and that logic
+       on transistors; the extracted ring bench is designed for at most
+       7.0 mW at tt.
+     - CI run: ring_power (project stretch row, at most 7.0 mW) 6.26 mW at
+       tt, extracted. The power bench and the clock gating are pending
+       (snipt:spec:power, logic_power).
+   * - T5
+     - Extraction, mismatch rows and four more configurations would take CI
+       past 75 minutes on two cores.
+     - Serious
+     - The extracted benches were timed before they landed; benches step by
+       the truncation error; the budget is 75 minutes on two cores.
+     - CI run: 3457 s (57.6 minutes) on two cores. Each bench's CPU minutes
+       are in the README.
+   * - T6
+     - A drawn block loses its wire estimates, so the LSB before extraction
+       is the bare schematic.
+     - Minor
+     - The README gives the schematic and the extracted LSB at every corner,
+       each from one named run, and keeps the figure with wire estimates
+       from its named run.
+     - README, "Results": ``signoff sim signoff/snipt.toml ring --schematic``
+       at five corners, the CI run (extracted), and the run with wire
+       estimates at commit 8c28ca6.
+   * - T7
+     - SNIPT has no kit resistor or capacitor, so ss with resistors and
+       capacitors low equals ss unless the extraction follows the corner.
+     - Minor
+     - The passive crossings run on the extracted ring; where they equal
+       the plain corner they are recorded as not applicable.
+     - ``make crossings`` (doc/crossings.rst, "Passive crossings"): ring and
+       ring-alone benches at ss_rc_low and ff_rc_high equal ss and ff in
+       every figure, with and without mismatch samples; not applicable.
+   * - T8
+     - The model's start skew had no source.
+     - Minor
+     - T2's chain, whose element 0 is fired by the real one-shot.
+     - Pending with the model bench (model_bench).
+   * - T9
+     - The flow bench could not read the logic bench's activity.
+     - Minor
+     - The flow's routed power is a reported cross-check whose activity the
+       flow makes itself; the gated figure is the power bench's.
+     - Pending with the flow (flow, snipt:spec:counter_slack).
+   * - T10
+     - nora_initial and sync_latch were drawn but had no configuration.
+     - Minor
+     - nora_element, nora_initial, sync_latch and ring16 each have a
+       configuration of kind analog with DRC, LVS, C-only extraction, the
+       five corners and one row on the block alone.
+     - CI run: all four end SIGNOFF PASS. Extracted, tt to fs: element
+       delay 41.5 to 95.9 ps, initial element 39.7 to 90.4 ps, latch hold
+       98.1 to 98.8%, ring-alone LSB 53.7 to 120.6 ps.
