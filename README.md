@@ -1,6 +1,6 @@
 # SNIPT
 
-SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (56.5 ps at the typical corner in the ring bench of the CI sign-off run, schematic). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 7.4 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds. The Stop path is about one revolution longer than the Start path, so even a zero interval freezes the ring after the end of its first revolution, whose element spacing is uneven while the two halves of the ring pull into step. The zero-interval reading N0 is therefore about one revolution plus a few LSB (24 codes at tt in the whole bench, schematic), and calibration subtracts it from every reading.
+SNIPT is a self-calibrating time-to-digital converter IP for the time-of-flight receiver of a LiDAR chip, on SKY130. A free-running ring of 16 pseudo-differential NORA delay elements with self-charging interpolates below one element delay, which is the LSB (73.1 ps at the typical corner in the ring bench of the CI run under Results, extracted ring). A true-single-phase-clock divide-by-eight of one ring tap and a 10-bit counter extend the range to 131072 LSB, which is 9.6 us at that LSB. After reset a calibration sequencer measures a zero interval and two periods of the 40 MHz reference, derives picoseconds per LSB, and scales every reading to picoseconds. The Stop path is about one revolution longer than the Start path, so even a zero interval freezes the ring after the end of its first revolution, whose element spacing is uneven while the two halves of the ring pull into step. The zero-interval reading N0 is therefore about one revolution plus a few LSB (24 codes at tt in the whole bench of the same run, extracted ring), and calibration subtracts it from every reading.
 
 The technique follows N. Petra et al., "NORA based TDC in 90 nm CMOS", Microelectronics Journal, 2013 (Section 3).
 
@@ -24,29 +24,34 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-The figures below are simulated on the schematic. The ring core is drawn (see Ring layout below) but is not yet part of the sign-off configuration, so no row is extracted. The whole and ring bench rows come from `signoff sim signoff/snipt.toml BENCH --corner C` runs after the Stop path was lengthened (SNIPT design notes, "Readings ended in the first revolution"). The single_shot row comes from the last CI sign-off run, one `signoff run signoff/snipt.toml` of `.ci/run` on a clean clone with the stock ngspice 45 that CI runs. The stock build and the faster build of the design machine give the same figures (SNIPT design notes, "Benches too slow for the stock ngspice"). The rows of the specification that have no bench yet (the model's DNL, INL and agreement, the logic bench and reset test, and the flow's slack and violations) stand open in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit af103a7 with an empty HOME, held to two cores of the design machine (`taskset -c 0,1`), which passed in 3457 s (57.6 minutes). In it the ring and whole benches simulate ring16 extracted from its drawing (C only); the input buffer, divider and bus drivers are not drawn and run as schematics, which is why signoff's own table labels the rows "on the schematic". The rows of the specification with no bench yet stand open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| function_typical, calibrated 20 ns minus 10 ns error | at most 3 | 0.00 | | | | | LSB | whole |
-| interval_error, the same at every corner | at most 3 | 0.00 | 0.20 | 0.41 | 0.20 | 0.40 | LSB | whole |
-| offset, Start/Stop offset after calibration | reported | -1 | -19 | 16 | 11 | -33 | ps | whole |
-| lsb_mean, mean LSB before calibration | 30 to 200 | 56.5 | 93.2 | 41.9 | 59.5 | 54.7 | ps | ring |
-| lsb_fine, mean LSB at typical (stretch) | at most 60 | 56.5 | | | | | ps | ring |
-| startup_faults, over three revolutions after a 10 us Arm | 0 | 0 | 0 | 0 | 0 | 0 | faults | ring |
-| selfcharge_slack, least enable lead | at least 0 | 231 | 421 | 161 | 250 | 218 | ps | ring |
-| spacing_mismatch, adjacent elements, worst revolution in which a reading can end | at most 20 | | | | 0.94 | 1.14 | % | ring |
-| freeze_margin, earliest reading end after the first revolution (project row) | at least 0 | 376 | 485 | 303 | 322 | 456 | ps | ring |
-| power, core supply while measuring (ring bench alone, see below) | at most 8 | 6.15 | | | | | mW | ring |
-| single_shot, 20 ns reading, estimate from .noise | reported | 0.97 | 1.05 | 0.91 | 0.96 | 0.98 | ps rms | noise |
-| late_edges, captures lost to Start and Stop edges in Static and Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | captures | whole |
-| late_edge_phases, late edges that missed Static or Read (project row) | 0 | 0 | 0 | 0 | 0 | 0 | edges | whole |
+| function_typical | at most 3 | 0.40 | | | | | LSB | whole |
+| interval_error | at most 3 | 0.40 | 0.20 | 0.20 | 0.60 | 0.00 | LSB | whole |
+| offset (reported) | | -44 | -97 | -11 | -31 | -1 | ps | whole |
+| lsb_mean, extracted | 30 to 200 | 73.1 | 120.7 | 53.7 | 77.3 | 70.8 | ps | ring |
+| lsb_fine (stretch), missed | at most 60 | 73.1 | | | | | ps | ring |
+| startup_faults | 0 | 0 | 0 | 0 | 0 | 0 | faults | ring |
+| selfcharge_slack | at least 0 | 267 | 491 | 179 | 290 | 245 | ps | ring |
+| spacing_mismatch, worst revolution in which a reading can end | at most 20 | | | | 13.2 | 7.7 | % | ring |
+| freeze_margin (project row) | at least 0 | 463 | 591 | 381 | 380 | 578 | ps | ring |
+| ring_power (project stretch row) | at most 7.0 | 6.26 | | | | | mW | ring |
+| single_shot (estimate) | | 1.00 | 1.09 | 0.93 | 0.97 | 1.02 | ps rms | noise |
+| late_edges, late_edge_phases (project rows) | 0 | 0 | 0 | 0 | 0 | 0 | | whole |
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf and fs (1.8 V, 27 C). Two faults are planted. The feedback bus from element i+6 is caught by startup_faults at every corner (the ring bench with the fault applied counts 44, 45, 46, 41 and 47 faults at tt, ss, ff, sf and fs), and a run-enable chain tapped after its third stage is caught by freeze_margin at every corner (-463, -829, -325, -508 and -427 ps).
+Under mismatch (5 fixed-seed samples at tt, same run) the ring bench gives 0 faults, slack 259 to 268 ps and spacing 8.4 to 13.2%. The power row itself waits for the power bench (`snipt:spec:power`).
 
-The power figure is the core supply of the ring bench: ring, divider, input buffer and bus drivers. It leaves out the 10-bit counter and the reference-clock logic, which also run while measuring. A netlist of `rtl/` synthesised by Yosys on the kit's standard cells, unrouted, draws 1.40 to 1.63 mW at tt in OpenSTA's report_power (40 MHz reference, 138 MHz counter clock, activity 0.1 to 0.2; an estimate, not simulated), so SNIPT likely draws 7.5 to 7.8 mW, close to the 8 mW limit. The row stays short of the logic until the flow gives a routed figure (`logic_power` in `signoff/pending`).
+The mean LSB of the ring bench at tt, ss, ff, sf and fs is, before extraction (`signoff sim signoff/snipt.toml ring --schematic --corner tt,ss,ff,sf,fs --samples 0`, commit 472dec2) 52.2, 84.2, 38.3, 54.3 and 51.2 ps; extracted (the CI run above) 73.1, 120.7, 53.7, 77.3 and 70.8 ps; and with the wire estimates that ring16.sp carried before the drawing (`signoff sim signoff/snipt.toml ring --corner tt,ss,ff,sf,fs` at commit 8c28ca6) 58.7, 95.1, 42.8, 61.2 and 57.3 ps.
 
-The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold both reviews of the plan.
+Three faults are planted. feedback_from_i6 patches ring16.sp and draw_core.py together and is caught by startup_faults (31 to 33 faults over the five corners); short_stop_path is caught by freeze_margin (-1288 to -514 ps); feedback_link_misdrawn patches draw_core.py alone and is caught by LVS in `signoff run signoff/ring16.toml`. The four drawn blocks each end SIGNOFF PASS in their own configuration.
+
+CPU minutes of the CI run by bench: whole 71.2 (five corners), ring 17.0 (five corners and five samples), the two ring faults 14.0 and 14.8, ring_alone_tb 4.3, element_chain_tb 0.7, initial_chain_tb 0.5, latch_hold_tb 0.2, noise 0.2.
+
+`make crossings` (outside CI) runs the block, ring and whole benches at ten supply and temperature crossings and the passive crossings; its table is doc/crossings.rst. Every figure there is inside the specification's limits, and the passive crossings equal ss and ff, so they are recorded as not applicable. `make mismatch` runs the whole bench under 5 fixed-seed samples at tt; its figures are not yet in doc/.
+
+The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold the reviews of the plan with the runs that cover each finding.
 
 ## Ring layout
 
@@ -83,7 +88,7 @@ The extracted figures at tt are given in the following table, each against the s
 | ring, LSB (the same configuration, no mismatch samples) | 73.1 | | ps |
 | ring, power of the ring bench | 6.27 | | mW |
 
-The ring bench on the extracted ring counts no start-up fault at tt, sf and fs. At ss it ends after four revolutions in ring order, one short of what its measurement needs, and at ff its output file holds a repeated time point, so neither corner gives figures yet. The extracted LSB misses lsb_fine (60 ps) by 13 ps. Most of the gap is wire on out_n and out_p: with that wire taken out of the extracted netlist the ring-alone bench gives 50.3 ps, so each fF on every out net costs about 3.9 ps. Of the wire on each out net about 1.6 fF lies in the element, 0.5 to 0.6 fF in the next element's input, 1.65 fF in the latch, which is fed across both half-rows by one met2 crossover for each net, and 2.1 to 2.5 fF in the link with its stub (cell extractions of nora_element and sync_latch against ring16).
+The extracted LSB misses lsb_fine (60 ps) by 13 ps. Most of the gap is wire on out_n and out_p: with that wire taken out of the extracted netlist the ring-alone bench gives 50.3 ps, so each fF on every out net costs about 3.9 ps. Of the wire on each out net about 1.6 fF lies in the element, 0.5 to 0.6 fF in the next element's input, 1.65 fF in the latch, which is fed across both half-rows by one met2 crossover for each net, and 2.1 to 2.5 fF in the link with its stub (cell extractions of nora_element and sync_latch against ring16).
 
 ## Use
 
@@ -96,7 +101,7 @@ make sim     # whole circuit at tt: calibration, then a 10 ns and a 20 ns readin
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`.ci/run` installs what is missing and runs `make test` on a clean clone. With the stock ngspice 45 on two cores it took 26 minutes, of which the benches took 20 minutes and the planted fault's five ring runs 6 minutes; the whole bench takes about 5 minutes a corner and the ring bench about 2. The ring bench has since been cut from 12,820 to 2,091 time points at tt, because the reference no longer runs through the 10 us Arm and the Run is 7.5 ns instead of 12 ns; `signoff sim` at tt now takes 1.1 minutes against 5.8 before, both on the design machine while it was shared with other work.
+`.ci/run` installs what is missing and runs `make test` on a clean clone; its time and each bench's CPU minutes are under Results. `make layout` draws the ring core, `make crossings` and `make mismatch` run the sweeps that CI leaves out.
 
 ## Layout of the repository
 
