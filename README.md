@@ -49,7 +49,7 @@ Three faults are planted. feedback_from_i6 patches ring16.sp and draw_core.py to
 
 CPU minutes of the CI run by bench: whole 71.2 (five corners), ring 17.0 (five corners and five samples), the two ring faults 14.0 and 14.8, ring_alone_tb 4.3, element_chain_tb 0.7, initial_chain_tb 0.5, latch_hold_tb 0.2, noise 0.2.
 
-`make crossings` (outside CI) runs the block, ring and whole benches at ten supply and temperature crossings and the passive crossings; its table is doc/crossings.rst. Every figure there is inside the specification's limits, and the passive crossings equal ss and ff, so they are recorded as not applicable. `make mismatch` runs the whole bench under 5 fixed-seed samples at tt; its figures are not yet in doc/.
+`make crossings` (outside CI) runs the block, ring and whole benches at ten supply and temperature crossings and the passive crossings; its table is doc/crossings.rst. Every figure there is inside the specification's limits, and the passive crossings equal ss and ff, so they are recorded as not applicable. `make mismatch` runs the whole bench under 5 fixed-seed samples at tt; in its run on commit 472dec2 (extracted ring) the interval error is 0 to 0.80 LSB and the offset -44 to 43 ps (doc/mismatch.rst).
 
 The SNIPT design notes (in doc/) record the design failures met while the circuit was built, and the SNIPT design review findings (in doc/) hold the reviews of the plan with the runs that cover each finding.
 
@@ -67,6 +67,8 @@ The cells are listed in the following table.
 | ring16 | 113.60 x 45.32 | 16 slices, 4 tied dummy slices, links, feedback, buses and power straps |
 
 The links run on met2 along the middle of the half-rows. The two row-end turns climb two half-rows, so every straight link carries a met2 stub that brings it within 9.5% of the longest turn. Feedback runs on met3 to met4 tracks, within a row or in the band between the rows. The buses are met2 lines below row A and above row B, each fed at the middle of its taps by a met5 trunk and met4 branches.
+
+Three aims of the drawing are not met. The two row-end turns (p7 and n15) carry a 0.70 um met3 hop that the straight links do not, so not every link has the same layers; the feedback links mix met3 (6.0 to 22.7 um) and met4 (20.1 to 38.6 um) in different shares, so they are not the same length and layers; and the extracted ring shows a systematic spacing pattern, turn elements 7 and 15 about 4 ps slow and row A alternating by about 2.5 ps (ring bench, extracted ring, at tt). The spacing row is still met (13.2% at sf in the CI run). A redraw with uniform turns was begun and stopped unfinished; it is not part of the design.
 
 The drawn lengths and the wire capacitance of the extracted ring (`signoff extract signoff/ring16.toml ring16`, total parasitic capacitance of each net, lowest to highest element) are given in the following table.
 
