@@ -800,3 +800,23 @@ follows the truncation error at trtol = 1, as in the ring bench, and the run
 takes 767 points and 41 s at tt. The LSB moved from 72.94 to 73.15 ps and the
 bus delays and skews by under 1.3 ps. The chain and latch benches got the same
 change (the element delay moved by 0.5%, the latch level not at all).
+
+19. Links of the drawn ring not matched in layers
+=================================================
+
+Every link and every feedback link was to have the same length and layers.
+The lengths are within 10% (links 16.16 um, turns 17.05 to 17.70 um, feedback
+42.9 to 46.9 um), but the layers are not the same. The two row-end turns (p7
+and n15) climb two half-rows and cross the other lane's met2 on a 0.70 um met3
+hop that the straight links do not have. The feedback links reach from row to
+row or along a row on met3 drops and met4 tracks, so their met3 share runs from
+6.0 to 22.7 um and their met4 share from 20.1 to 38.6 um. In the ring bench on
+the extracted ring at tt, elements 7 and 15 are about 4 ps slower than the
+rest and row A alternates by about 2.5 ps from element to element. The spacing
+row is still met (13.2% at sf in the CI run on commit af103a7).
+
+A redraw with both turns on one pattern was begun and stopped before it passed
+LVS, so it is not part of the design. The fix still open is a floorplan in
+which the turns cross no other lane and every feedback link takes the same
+drops and tracks, with its length made up on one layer. The item stands in the
+pending list as layout_link_matching.

@@ -89,9 +89,10 @@ def test_main_fails_on_missing_file_and_prints_nothing(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_main_fails_on_missing_column(tmp_path, capsys):
+@pytest.mark.parametrize("column", ["en_p7", "enable"])
+def test_main_fails_on_missing_column(tmp_path, capsys, column):
     columns = Ring(TP).columns(step=2e-12)
-    del columns["en_p7"]
+    del columns[column]
     path = tmp_path / "ring.dat"
     write(path, columns)
     assert ring.main(["ring", str(path)]) == 1
@@ -234,12 +235,3 @@ def test_enable_falling_before_stop_only_fails():
     columns["enable"] = np.where(t < case.stop - 100e-12, 1.8, 0.0)
     with pytest.raises(MeasureError):
         ring.figures(columns)
-
-
-def test_main_fails_on_missing_enable_column(tmp_path, capsys):
-    columns = Ring(TP).columns(step=2e-12)
-    del columns["enable"]
-    path = tmp_path / "ring.dat"
-    write(path, columns)
-    assert ring.main(["ring", str(path)]) == 1
-    assert capsys.readouterr().out == ""
