@@ -806,14 +806,24 @@ change (the element delay moved by 0.5%, the latch level not at all).
 
 Every link and every feedback link was to have the same length and layers.
 The lengths are within 10% (links 16.16 um, turns 17.05 to 17.70 um, feedback
-42.9 to 46.9 um), but the layers are not the same. The two row-end turns (p7
-and n15) climb two half-rows and cross the other lane's met2 on a 0.70 um met3
-hop that the straight links do not have. The feedback links reach from row to
-row or along a row on met3 drops and met4 tracks, so their met3 share runs from
-6.0 to 22.7 um and their met4 share from 20.1 to 38.6 um. In the ring bench on
-the extracted ring at tt, elements 7 and 15 are about 4 ps slower than the
-rest and row A alternates by about 2.5 ps from element to element. The spacing
-row is still met (13.2% at sf in the CI run on commit af103a7).
+42.9 to 46.9 um, as ``make layout`` prints them), but the layers are not the
+same. The two row-end turns (p7 and n15) climb two half-rows and cross the
+other lane's met2 on a 0.70 um met3 hop that the straight links do not have.
+The feedback links reach from row to row or along a row on met3 drops and met4
+tracks, so their met3 share runs from 6.0 to 22.7 um and their met4 share from
+20.1 to 38.6 um.
+
+The extracted ring shows a systematic spacing pattern. In the ring bench at tt
+of the CI run on commit 460e5cf, the mean delay into each element over the
+revolutions after the first is 76.9 ps for element 7 and 77.0 ps for element
+15 against a mean of 73.15 ps. The other elements of row A alternate between
+69.7 to 71.2 ps (even) and 74.2 to 75.9 ps (odd), and the rest of row B lies
+within 71.6 to 73.9 ps. Elements 7 and 15 drive both the turns and the divider
+taps, and their out nets carry 0.94 and 1.10 fF of coupling between out_n and
+out_p against 0.32 fF in every other element (``signoff extract
+signoff/ring16.toml ring16`` on the same commit), so that run does not tell
+the turns and the taps apart. The cause of the row A alternation was not
+found. The spacing row is still met (13.2% at sf in the same run).
 
 A redraw with both turns on one pattern was begun and stopped before it passed
 LVS, so it is not part of the design. The fix still open is a floorplan in

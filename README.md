@@ -24,7 +24,7 @@ The analog blocks are SPICE subcircuits of SKY130 kit devices in `spice/`. The l
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit af103a7 with an empty HOME, held to two cores of the design machine (`taskset -c 0,1`), which passed in 3457 s (57.6 minutes). In it the ring and whole benches simulate ring16 extracted from its drawing (C only); the input buffer, divider and bus drivers are not drawn and run as schematics, which is why signoff's own table labels the rows "on the schematic". The rows of the specification with no bench yet stand open in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit af103a7 with an empty HOME, held to two cores of the design machine (`taskset -c 0,1`), which passed in 3457 s (57.6 minutes). A later run of the same kind on commit 460e5cf, whose circuits, benches and layout are unchanged, passed in 2606 s (43.4 minutes) with the same figures. In it the ring and whole benches simulate ring16 extracted from its drawing (C only); the input buffer, divider and bus drivers are not drawn and run as schematics, which is why signoff's own table labels the rows "on the schematic". The rows of the specification with no bench yet stand open in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -68,9 +68,9 @@ The cells are listed in the following table.
 
 The links run on met2 along the middle of the half-rows. The two row-end turns climb two half-rows, so every straight link carries a met2 stub that brings it within 9.5% of the longest turn. Feedback runs on met3 to met4 tracks, within a row or in the band between the rows. The buses are met2 lines below row A and above row B, each fed at the middle of its taps by a met5 trunk and met4 branches.
 
-Three aims of the drawing are not met. The two row-end turns (p7 and n15) carry a 0.70 um met3 hop that the straight links do not, so not every link has the same layers; the feedback links mix met3 (6.0 to 22.7 um) and met4 (20.1 to 38.6 um) in different shares, so they are not the same length and layers; and the extracted ring shows a systematic spacing pattern, turn elements 7 and 15 about 4 ps slow and row A alternating by about 2.5 ps (ring bench, extracted ring, at tt). The spacing row is still met (13.2% at sf in the CI run). A redraw with uniform turns was begun and stopped unfinished; it is not part of the design.
+Three aims of the drawing are not met. The two row-end turns (p7 and n15) carry a 0.70 um met3 hop that the straight links do not, so not every link has the same layers. The feedback links mix met3 (6.0 to 22.7 um) and met4 (20.1 to 38.6 um) in different shares, so they do not have the same layers either (lengths and layers as `make layout` prints them). The extracted ring also shows a systematic spacing pattern. In the ring bench at tt of the CI run on commit 460e5cf, the mean delay into elements 7 and 15 over the revolutions after the first is 76.9 and 77.0 ps against a mean of 73.15 ps, the other elements of row A alternate between 69.7 to 71.2 ps (even) and 74.2 to 75.9 ps (odd), and the rest of row B lies within 71.6 to 73.9 ps. Elements 7 and 15 drive both the turns and the divider taps, so that run does not tell the two causes apart. The spacing row is still met (13.2% at sf in the same run). A redraw with uniform turns was begun and stopped unfinished, and it is not part of the design (SNIPT design notes, "Links of the drawn ring not matched in layers").
 
-The drawn lengths and the wire capacitance of the extracted ring (`signoff extract signoff/ring16.toml ring16`, total parasitic capacitance of each net, lowest to highest element) are given in the following table.
+The drawn lengths (as `make layout` prints them) and the wire capacitance of the extracted ring (`signoff extract signoff/ring16.toml ring16` at commit 460e5cf, total parasitic capacitance of each net, lowest to highest element) are given in the following table.
 
 | Net | Drawn length (um) | Wire (fF) |
 |---|---|---|
@@ -81,16 +81,16 @@ The drawn lengths and the wire capacitance of the extracted ring (`signoff extra
 | outb_p (pb0 to pb15), feedback | as outb_n | 11.0 to 14.7 |
 | buses | | 66.7 (static_b) to 89.5 (precharge) |
 
-The extracted figures at tt are given in the following table, each against the schematic with no wire.
+The extracted figures at tt are given in the following table, each against the schematic with no wire. The extracted column comes from the CI run on commit 460e5cf, and the schematic column from `signoff sim CONFIG BENCH --corner tt --schematic` on the same commit.
 
 | Bench | Extracted | Schematic | Unit |
 |---|---|---|---|
-| element_chain_tb, delay of one element (benches/blocks/element_chain_tb.sp on the nora_element configuration) | 57.7 | 51.3 | ps |
-| ring_alone_tb, LSB (snipt.toml with the ring16 cell drawn) | 72.9 | 52.1 | ps |
-| ring, LSB (the same configuration, no mismatch samples) | 73.1 | | ps |
-| ring, power of the ring bench | 6.27 | | mW |
+| element_chain_tb, delay of one element (signoff/nora_element.toml) | 58.0 | 51.5 | ps |
+| ring_alone_tb, LSB (signoff/ring16.toml) | 73.2 | 52.2 | ps |
+| ring, LSB (signoff/snipt.toml, no mismatch samples) | 73.1 | | ps |
+| ring, power of the ring bench (signoff/snipt.toml) | 6.26 | | mW |
 
-The extracted LSB misses lsb_fine (60 ps) by 13 ps. Most of the gap is wire on out_n and out_p: with that wire taken out of the extracted netlist the ring-alone bench gives 50.3 ps, so each fF on every out net costs about 3.9 ps. Of the wire on each out net about 1.6 fF lies in the element, 0.5 to 0.6 fF in the next element's input, 1.65 fF in the latch, which is fed across both half-rows by one met2 crossover for each net, and 2.1 to 2.5 fF in the link with its stub (cell extractions of nora_element and sync_latch against ring16).
+The extracted LSB misses lsb_fine (60 ps) by 13 ps. Most of the gap is wire on out_n and out_p: with that wire taken out of the extracted netlist the ring-alone bench gave 50.3 ps (SNIPT design notes, "Extracted ring twice as slow as its schematic"), so each fF on every out net costs about 3.9 ps. Of the wire on each out net about 1.6 fF lies in the element, 0.5 to 0.6 fF in the next element's input, 1.65 fF in the latch, which is fed across both half-rows by one met2 crossover for each net, and 2.1 to 2.5 fF in the link with its stub (cell extractions of nora_element and sync_latch against ring16).
 
 ## Use
 
