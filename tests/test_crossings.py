@@ -60,6 +60,11 @@ def test_empty_folder_fails_and_prints_nothing(tmp_path, capsys):
 
 
 def test_mismatch_point_and_cut_list_are_read(tmp_path):
+    folder = tmp_path / "tt_1v8V_85C" / "spec" / "tspc_div8_tb" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("low_count_error     =  0.00000e+00\n"
+                                    "high_hold_error     =  1.19149e-04\n"
+                                    "high_count_error    =  1.00000e+00 from=  2.5e-08\n")
     (tmp_path / "tt_1v8V_85C.log").write_text(
         "ring tt temp=85.0 vdd=1.8: lsb_ps=72.187, faults=0\n"
         "ring tt temp=85.0 vdd=1.8 mismatch: lsb_ps=71.982..72.49(sigma 0.245), faults=0\n"
@@ -69,6 +74,28 @@ def test_mismatch_point_and_cut_list_are_read(tmp_path):
         "tt temp=85.0 vdd=1.8", "tt temp=85.0 vdd=1.8 mismatch", "tt"]
     assert found[1][2]["lsb_ps"] == "71.982..72.49(sigma 0.245)"
     assert found[2][2]["power_mw"] == "0.34063"
+    assert found[2][2]["high_count_error"] == "1.00000e+00"
+    assert found[2][2]["low_count_error"] == "0.00000e+00"
+    assert found[2][2]["high_hold_error"] == "1.19149e-04"
+    assert "low_hold_error" not in found[2][2]
+    assert found[2][2]["count_error"] == "0"
+
+
+def test_cut_list_without_its_run_folder_fails(tmp_path):
+    (tmp_path / "ss_1v62V_85C.log").write_text(
+        "tspc_div8_tb ss temp=85.0 vdd=1.62: count_error=0, power_mw=0.2 and 40 more\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_log(tmp_path / "ss_1v62V_85C.log")
+
+
+def test_cut_list_reads_the_folder_of_its_point(tmp_path):
+    folder = tmp_path / "ss_1v62V_85C" / "spec" / "tspc_div8_tb" / "ss_temp_85.0_vdd_1.62"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("high_count_error    =  2.00000e+00\n")
+    (tmp_path / "ss_1v62V_85C.log").write_text(
+        "tspc_div8_tb ss temp=85.0 vdd=1.62: count_error=0, power_mw=0.2 and 40 more\n")
+    found, _ = crossings.read_log(tmp_path / "ss_1v62V_85C.log")
+    assert found[0][2]["high_count_error"] == "2.00000e+00"
 
 
 def test_passive_crossing_equal_to_its_corner_is_not_applicable(tmp_path):
