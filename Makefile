@@ -11,7 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim blocks crossings mismatch layout layout-png test clean
 
-all: $(COSIM)
+# Everything the benches read: the logic for d_cosim and the drawn core
+all: $(COSIM) layout
 
 # ----------------------------------------------------------------------------
 # Logic for ngspice d_cosim
@@ -23,7 +24,7 @@ $(COSIM): $(RTL) benches/snipt_cosim.sv
 # ----------------------------------------------------------------------------
 # Whole circuit at tt
 # ----------------------------------------------------------------------------
-sim: $(COSIM)
+sim: all
 	signoff sim signoff/snipt.toml whole --corner tt
 	grep -h '^snipt ' $(BUILD)/signoff/snipt.sim.whole/spec/whole/tt/run.log
 
@@ -88,7 +89,7 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # Every configuration runs even after a failure, and the open items are
 # printed last, so a failing run still shows what stands open.
-test: $(COSIM) layout
+test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
