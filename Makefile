@@ -5,7 +5,11 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 COSIM   := $(BUILD)/snipt_cosim.vvp
-RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_logic.sv
+RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_run_logic.sv rtl/snipt_decoder.sv \
+           rtl/snipt_datapath.sv rtl/snipt_logic.sv
+# Functional models of the kit's cells, for the clock gate in the RTL
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_FLAGS  := -DFUNCTIONAL -DUNIT_DELAY=\#0 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 BLOCK_BENCHES := ring_alone_tb input_buffer_tb tspc_div8_tb element_chain_tb initial_chain_tb latch_hold_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,7 +23,7 @@ all: $(COSIM) layout
 # ----------------------------------------------------------------------------
 $(COSIM): $(RTL) benches/snipt_cosim.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $(RTL) benches/snipt_cosim.sv
+	iverilog -g2012 -Wall -o $@ $(RTL) benches/snipt_cosim.sv $(CELL_FLAGS)
 
 # ----------------------------------------------------------------------------
 # Whole circuit at tt

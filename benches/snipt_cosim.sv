@@ -86,14 +86,15 @@ module snipt_cosim (
   // Readings log
   // --------------------------------------------------------------------------
   // The sample line runs on the same edge that stores the reading, so it sees
-  // the settled decoder inputs and outputs from before that edge.
+  // the held decoder inputs and the decoder output from before that edge.
   string mode_name;
 
   always @(posedge reference) begin
     if (u_logic.sample) begin
       mode_name = u_logic.reading_n0 ? "cal_n0" : (u_logic.reading_n50 ? "cal_n50" : "pin");
       $display("snipt sample time_ns=%0.3f mode=%s phase=%04h q=%0d q_half=%0d count=%0d f=%0d code=%0d",
-               $realtime, mode_name, phase, q, q_half, u_logic.count, u_logic.wavefront, u_logic.code);
+               $realtime, mode_name, u_logic.phase_held, u_logic.q_held, u_logic.q_half_held,
+               u_logic.count_held, u_logic.u_datapath.wavefront, u_logic.u_datapath.code);
     end
   end
 
@@ -101,7 +102,7 @@ module snipt_cosim (
   always @(posedge calibrated) begin
     #0;
     $display("snipt calibrated time_ns=%0.3f n0=%0d n50=%0d lsb_q=%0d",
-             $realtime, u_logic.n0, u_logic.n0 + u_logic.span, lsb_q);
+             $realtime, u_logic.u_datapath.n0, u_logic.u_datapath.n0 + u_logic.u_datapath.span, lsb_q);
   end
 
   always @(posedge valid) begin

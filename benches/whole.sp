@@ -14,21 +14,22 @@ vbench vdd_bench 0 {vdd}
 * Timeline
 * ----------------------------------------------------------------------------
 * Reset is released at 100 ns. Calibration then takes the reference edges at
-* 212.5 ns (N0) and 487.5 ns to 537.5 ns (N50), and ready rises at 762.5 ns.
-* The second pin reading waits until the first one is scaled (ready again at
-* 1687.5 ns), and its result is valid at 2337.5 ns.
-* After the first Stop the sequencer holds Freeze to 912.5 ns, Static (arm low,
-* hold low) to 937.5 ns and Read (hold high) to 962.5 ns, when Precharge
-* clears the captures. A second Start and Stop edge in Static and again in
-* Read must leave both captures and the first reading as they were.
+* 212.5 ns (N0) and 512.5 ns to 562.5 ns (N50), the serial division ends at
+* 1262.5 ns, and ready rises at 1287.5 ns. The second pin reading waits until
+* the first one is scaled (ready again at 1987.5 ns), and its result is valid
+* at 2637.5 ns.
+* After the first Stop the sequencer holds Freeze to 1437.5 ns, Static (arm
+* low, hold low) to 1462.5 ns and Read (hold high) to 1512.5 ns, when
+* Precharge clears the captures. A second Start and Stop edge in Static and
+* again in Read must leave both captures and the first reading as they were.
 .param t_reset  = 100n
-.param t_start1 = 794.8n
+.param t_start1 = 1319.8n
 .param t_stop1  = {t_start1 + 10n}
-.param t_static = 920n
-.param t_read   = 945n
-.param t_start2 = 1695.8n
+.param t_static = 1445n
+.param t_read   = 1470n
+.param t_start2 = 1995.8n
 .param t_stop2  = {t_start2 + 20n}
-.param t_end    = 2350n
+.param t_end    = 2650n
 .param edge     = 200p
 
 * ----------------------------------------------------------------------------
@@ -108,7 +109,7 @@ alogic [d_reference d_reset_n d_enable d_calibrate d_started d_stopped d_divided
 * Outputs leave the logic 1 ns after its inputs, no less than the largest
 * time step, so ngspice never has to cut back a step that Icarus has already
 * run. Every logic output moves on a reference edge and is not needed for
-* 11.5 ns, and the 1 ns step cuts the idle time points of the 2.35 us run
+* 11.5 ns, and the 1 ns step cuts the idle time points of the 2.65 us run
 * by a factor of five.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/snipt_cosim.vvp"] delay=1n
 
@@ -150,7 +151,7 @@ xb_calibrating  calibrating_d  0 0 vdd_bench vdd_bench calibrating  sky130_fd_sc
 .meas tran late_static_hold    find v(hold)    at={t_static+7n}
 .meas tran late_read_hold      find v(hold)    at={t_read}
 .meas tran late_read_precharge find v(precharge) at={t_read+7n+edge}
-.meas tran late_started        find v(started) at=960n
-.meas tran late_vdd            find v(vdd_core) at=960n
-.meas tran late_stopped        find v(stopped) at=960n
+.meas tran late_started        find v(started) at=1510n
+.meas tran late_vdd            find v(vdd_core) at=1510n
+.meas tran late_stopped        find v(stopped) at=1510n
 .end

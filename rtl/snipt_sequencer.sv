@@ -35,7 +35,8 @@ endmodule
 module snipt_sequencer #(
   parameter int TIMEOUT_CYCLES   = 160,
   parameter int PRECHARGE_CYCLES = 2,
-  parameter int FREEZE_CYCLES    = 2
+  parameter int FREEZE_CYCLES    = 2,
+  parameter int READ_CYCLES      = 2
 ) (
   input  logic reference,
   input  logic reset_n,
@@ -45,6 +46,8 @@ module snipt_sequencer #(
   input  logic stopped,
   input  logic reading_fault,
   input  logic scaler_busy,
+  input  logic divider_busy,
+  input  logic scale_done,
 
   output logic precharge,
   output logic arm,
@@ -54,7 +57,9 @@ module snipt_sequencer #(
   output logic stop_window,
   output logic calibrating,
   output logic ready,
+  output logic valid,
 
+  output logic capture,
   output logic sample,
   output logic reading_n0,
   output logic reading_n50,
@@ -142,9 +147,10 @@ module snipt_sequencer #(
       case (state)
         // Precharge must last at least as long as the Start and Stop
         // synchronisers, or the flags of the last reading would still be
-        // seen in the next Arm.
+        // seen in the next Arm. It also waits for the serial division, so
+        // no division runs while a pin reading is measured.
         PRECHARGE:
-          if (cycles >= 8'(PRECHARGE_CYCLES - 1) && enable_sync && !scaler_busy)
+          if (cycles >= 8'(PRECHARGE_CYCLES - 1) && enable_sync && !scaler_busy && !divider_busy)
             state_next = ARM;
 
         ARM:
@@ -172,15 +178,18 @@ module snipt_sequencer #(
         STATIC:
           state_next = READ;
 
-        READ: begin
-          state_next = PRECHARGE;
-          if (mode != MODE_PIN && reading_fault)
-            mode_next = MODE_N0;
-          else if (mode == MODE_N0)
-            mode_next = MODE_N50;
-          else if (mode == MODE_N50)
-            mode_next = MODE_PIN;
-        end
+        // The first Read cycle loads the datapath's input registers, the
+        // second decodes and stores the reading.
+        READ:
+          if (cycles == 8'(READ_CYCLES - 1)) begin
+            state_next = PRECHARGE;
+            if (mode != MODE_PIN && reading_fault)
+              mode_next = MODE_N0;
+            else if (mode == MODE_N0)
+              mode_next = MODE_N50;
+            else if (mode == MODE_N50)
+              mode_next = MODE_PIN;
+          end
 
         default:
           state_next = PRECHARGE;
@@ -208,6 +217,7 @@ module snipt_sequencer #(
       hold            <= 1'b0;
       calibrating     <= 1'b1;
       ready           <= 1'b0;
+      valid           <= 1'b0;
     end else begin
       state <= state_next;
       mode  <= mode_next;
@@ -235,6 +245,11 @@ module snipt_sequencer #(
       hold        <= state_next == READ;
       calibrating <= mode_next != MODE_PIN;
       ready       <= state_next == ARM && mode_next == MODE_PIN;
+
+      if (scale_done)
+        valid <= 1'b1;
+      else if (calibration_begin || pin_begin)
+        valid <= 1'b0;
     end
   end
 
@@ -264,7 +279,8 @@ module snipt_sequencer #(
   // --------------------------------------------------------------------------
   // Status to the datapath
   // --------------------------------------------------------------------------
-  assign sample             = state == READ;
+  assign capture            = state == READ && cycles == 8'd0;
+  assign sample             = state == READ && cycles == 8'(READ_CYCLES - 1);
   assign reading_n0         = mode == MODE_N0;
   assign reading_n50        = mode == MODE_N50;
   assign pin_begin          = state == ARM && mode == MODE_PIN && (started_sync || stopped_sync);

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_logic_smoke.py   Icarus smoke run of snipt_logic through its wrapper
 # ============================================================================
+import os
 import re
 import shutil
 import subprocess
@@ -14,10 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [
     ROOT / "tests" / "rtl" / "snipt_logic_tb.sv",
     ROOT / "benches" / "snipt_cosim.sv",
-    ROOT / "rtl" / "snipt_counter.sv",
-    ROOT / "rtl" / "snipt_sequencer.sv",
-    ROOT / "rtl" / "snipt_logic.sv",
-]
+] + sorted((ROOT / "rtl").glob("*.sv"))
 
 DIVIDEND = 50000 * 4096
 SPAN_EXPECTED = 909
@@ -46,11 +44,17 @@ def smoke_log(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
 
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the clock gate needs the kit's cell models"
+    cell_models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    cell_files = [cell_models / "primitives.v", cell_models / "sky130_fd_sc_hd.v"]
+    for path in cell_files:
+        assert path.is_file(), f"{path} is missing"
+
     build = tmp_path_factory.mktemp("snipt_smoke")
     image = build / "snipt_logic_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "snipt_logic_tb", "-o", str(image)]
-        + [str(source) for source in SOURCES],
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "snipt_logic_tb", "-o", str(image)]
+        + [str(source) for source in SOURCES + cell_files],
         cwd=build, capture_output=True, text=True,
     )
     assert compile_run.returncode == 0, compile_run.stdout + compile_run.stderr

@@ -132,10 +132,10 @@ module snipt_logic_tb;
   always @(posedge reference)
     if (reset_n) cycle++;
 
-  always @(dut.u_logic.u_sequencer.state or dut.u_logic.u_sequencer.mode)
+  always @(dut.u_logic.u_run.u_sequencer.state or dut.u_logic.u_run.u_sequencer.mode)
     if ($realtime > 0)
       $display("tb phase time_ns=%0.3f cycle=%0d state=%s mode=%s", $realtime, cycle,
-               dut.u_logic.u_sequencer.state.name(), dut.u_logic.u_sequencer.mode.name());
+               dut.u_logic.u_run.u_sequencer.state.name(), dut.u_logic.u_run.u_sequencer.mode.name());
 
   always @(start_window or stop_window or calibrating or ready or valid or calibrated or started or stopped)
     if ($realtime > 0)
@@ -264,10 +264,10 @@ module snipt_logic_tb;
   // Exact reference for the scaler
   task automatic check_scaling;
     longint expected;
-    if (dut.raw_code < dut.u_logic.n0 || underrange)
+    if (dut.raw_code < dut.u_logic.u_datapath.n0 || underrange)
       expected = 0;
     else
-      expected = (longint'(dut.raw_code - dut.u_logic.n0) * longint'(dut.lsb_q)) >>> 12;
+      expected = (longint'(dut.raw_code - dut.u_logic.u_datapath.n0) * longint'(dut.lsb_q)) >>> 12;
     if (dut.result_ps !== 26'(expected))
       fail($sformatf("result_ps=%0d for raw_code=%0d, expected %0d", dut.result_ps, dut.raw_code, expected));
   endtask
@@ -294,11 +294,10 @@ module snipt_logic_tb;
     #(RESET_RELEASE / 2);
     reset_n = 1'b1;
 
-    // Calibration after reset, with the first pin reading armed before the
-    // division has finished
+    // Calibration after reset; ready waits for the division
     wait_cycles_for("ready", 1'b1, 100);
-    if (calibrating || calibrated)
-      fail("ready before the calibration readings ended, or calibrated before the division");
+    if (calibrating || !calibrated)
+      fail("ready before the calibration readings or the division ended");
 
     pin_reading(7.3, 10.0, 1'b1, 1'b1, 1'b0);
     result_short = dut.result_ps;
@@ -309,12 +308,12 @@ module snipt_logic_tb;
 
     lsb_first = dut.lsb_q;
     $display("tb calibration n0=%0d span=%0d lsb_q=%0d offset_code=%0d",
-             dut.u_logic.n0, dut.u_logic.span, dut.lsb_q, dut.offset_code);
-    if (dut.u_logic.span < 909 - 2 || dut.u_logic.span > 909 + 2)
-      fail($sformatf("N50 - N0 = %0d, expected 909 +/- 2", dut.u_logic.span));
-    if (dut.offset_code !== 10'(dut.u_logic.n0))
+             dut.u_logic.u_datapath.n0, dut.u_logic.u_datapath.span, dut.lsb_q, dut.offset_code);
+    if (dut.u_logic.u_datapath.span < 909 - 2 || dut.u_logic.u_datapath.span > 909 + 2)
+      fail($sformatf("N50 - N0 = %0d, expected 909 +/- 2", dut.u_logic.u_datapath.span));
+    if (dut.offset_code !== 10'(dut.u_logic.u_datapath.n0))
       fail("offset_code differs from N0");
-    if (dut.lsb_q !== 20'((50000 * 4096) / dut.u_logic.span))
+    if (dut.lsb_q !== 20'((50000 * 4096) / dut.u_logic.u_datapath.span))
       fail("lsb_q is not floor(50000 * 4096 / (N50 - N0))");
 
     pin_reading(7.3, 20.0, 1'b1, 1'b1, 1'b1);
