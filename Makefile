@@ -9,21 +9,51 @@ RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_run_logic.sv rt
            rtl/snipt_datapath.sv rtl/snipt_logic.sv
 # Functional models of the kit's cells, for the clock gate in the RTL
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LIB_TT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RUN_RTL     := rtl/snipt_counter.sv rtl/snipt_sequencer.sv rtl/snipt_run_logic.sv
+POWER_LOGIC := $(BUILD)/power/snipt_run_logic.sp
+QUIET_RTL   := rtl/snipt_decoder.sv rtl/snipt_datapath.sv
+QUIET_LEAKAGE := $(BUILD)/power/snipt_datapath_leakage.txt
 CELL_FLAGS  := -DFUNCTIONAL -DUNIT_DELAY=\#0 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 BLOCK_BENCHES := ring_alone_tb input_buffer_tb tspc_div8_tb element_chain_tb initial_chain_tb latch_hold_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks crossings mismatch layout layout-png test clean
+.PHONY: all sim blocks crossings mismatch range layout layout-png test clean
 
-# Everything the benches read: the logic for d_cosim and the drawn core
-all: $(COSIM) layout
+# Everything the benches read: the logic for d_cosim, the drawn core and the
+# Run-time logic on kit cells
+all: $(COSIM) layout $(POWER_LOGIC) $(QUIET_LEAKAGE)
 
 # ----------------------------------------------------------------------------
 # Logic for ngspice d_cosim
 # ----------------------------------------------------------------------------
 $(COSIM): $(RTL) benches/snipt_cosim.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $(RTL) benches/snipt_cosim.sv $(CELL_FLAGS)
+	iverilog -g2012 -Wall -s snipt_cosim -o $@ $(RTL) benches/snipt_cosim.sv $(CELL_FLAGS)
+
+# ----------------------------------------------------------------------------
+# Run-time logic on kit cells for the power bench
+# ----------------------------------------------------------------------------
+# Counter, sequencer, clock gate and input registers, synthesised at tt and
+# written as a subcircuit of the kit's cells.
+$(POWER_LOGIC): $(RUN_RTL) snipt/cell_netlist.py
+	mkdir -p $(BUILD)/power
+	TMPDIR=/tmp yosys -q -l $(BUILD)/power/synth.log -p "read_liberty -lib $(LIB_TT); \
+	  read_slang $(RUN_RTL) --top snipt_run_logic; synth -top snipt_run_logic -flatten; \
+	  dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; abc -liberty $(LIB_TT) -dont_use *lpflow*; \
+	  opt_clean -purge; write_json $(BUILD)/power/snipt_run_logic.json"
+	$(PYTHON) -m snipt.cell_netlist $(BUILD)/power/snipt_run_logic.json snipt_run_logic $(CELL_SPICE) $@
+
+# The datapath is quiet in Run: only its Liberty leakage at tt is stated
+$(QUIET_LEAKAGE): $(QUIET_RTL) snipt/leakage.py
+	mkdir -p $(BUILD)/power
+	TMPDIR=/tmp yosys -q -l $(BUILD)/power/synth_datapath.log -p "read_liberty -lib $(LIB_TT); \
+	  read_slang $(QUIET_RTL) --top snipt_datapath; synth -top snipt_datapath -flatten; \
+	  dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; abc -liberty $(LIB_TT) -dont_use *lpflow*; \
+	  opt_clean -purge; write_json $(BUILD)/power/snipt_datapath.json"
+	$(PYTHON) -m snipt.leakage $(BUILD)/power/snipt_datapath.json snipt_datapath $(LIB_TT) > $@.partial
+	mv $@.partial $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit at tt
@@ -77,6 +107,28 @@ mismatch: $(COSIM) layout
 	mkdir -p $(BUILD)
 	signoff sim signoff/snipt.toml whole --corner tt --samples 5 --out $(BUILD)/mismatch \
 	  > $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# A 1 us reading on transistors at tt, outside CI (a few hours on one core)
+# ----------------------------------------------------------------------------
+range: all
+	mkdir -p $(BUILD)
+	signoff sim signoff/snipt.toml range --corner tt --out $(BUILD)/range \
+	  > $(BUILD)/range.log 2>&1; status=$$?; cat $(BUILD)/range.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Logic testbench around the core model, logs in build/logic/bench
+# ----------------------------------------------------------------------------
+.PHONY: logic
+logic:
+	$(PYTHON) -m snipt.logic $(BUILD)/logic/bench
+
+# ----------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic, reports in build/flow/run
+# ----------------------------------------------------------------------------
+.PHONY: flow
+flow:
+	sh flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Layout of the ring core, GDS in build/layout

@@ -227,7 +227,12 @@ module snipt_sequencer #(
       else if (cycles != 8'hff)
         cycles <= cycles + 8'd1;
 
-      request_pending <= (request_pending && !calibration_begin) || calibrate_rise;
+      // Priority form, so that an unknown calibrate pin gives no request in
+      // simulation rather than an unknown request for good
+      if (calibrate_rise)
+        request_pending <= 1'b1;
+      else if (calibration_begin)
+        request_pending <= 1'b0;
 
       if (state_next == ARM && state != ARM) begin
         timed_out  <= 1'b0;

@@ -53,7 +53,7 @@ def events(text):
     return found
 
 
-def figures(found):
+def figures(found, interval_ps=INTERVAL_PS):
     calibrations = [index for index, (kind, _) in enumerate(found) if kind == "calibrated"]
     if not calibrations:
         raise LogError("no calibrated line")
@@ -72,7 +72,7 @@ def figures(found):
 
     lsb_ps = calibration["lsb_q"] / Q_ONE
     return {
-        "interval_error_lsb": abs(r20["result_ps"] - r10["result_ps"] - INTERVAL_PS) / lsb_ps,
+        "interval_error_lsb": abs(r20["result_ps"] - r10["result_ps"] - interval_ps) / lsb_ps,
         "offset_ps": r10["result_ps"] - INTERVAL_PS,
         "r10_ps": r10["result_ps"],
         "r20_ps": r20["result_ps"],
@@ -112,7 +112,7 @@ def from_file(path):
     if not path.is_file():
         raise LogError(f"{path}: no such file")
     text = path.read_text(errors="replace")
-    result = figures(events(text))
+    result = figures(events(text), measures(text, ("interval_ps",))["interval_ps"])
     result.update(late_edges(text, measures(text, ("late_vdd",))["late_vdd"]))
     return result
 
