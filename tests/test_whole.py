@@ -3,6 +3,7 @@
 # ============================================================================
 import pytest
 
+from snipt import range as snipt_range
 from snipt import whole
 
 CALIBRATED = "snipt calibrated time_ns=612.500 n0=5 n50=914 lsb_q=225280"
@@ -24,6 +25,11 @@ def late(**levels):
               "late_stopped": 1.79, "late_vdd": 1.8, **levels}
     return [f"{name:<20}=  {value}" if isinstance(value, str) else f"{name:<20}=  {value:.6e}"
             for name, value in values.items()]
+
+
+def interval(ps=10000):
+    """ngspice measure line of the interval between the two readings."""
+    return f"interval_ps         =  {ps:.5e}"
 
 
 def test_error_and_offset():
@@ -83,7 +89,7 @@ def test_main_fails_on_missing_file(tmp_path, capsys):
 
 def test_main_prints_figures(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log(CALIBRATED, reading(10110), reading(20110), *late(late_stopped=0.1)))
+    path.write_text(log(CALIBRATED, reading(10110), reading(20110), interval(), *late(late_stopped=0.1)))
     assert whole.main(["whole", str(path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["interval_error_lsb"]) == 0
@@ -94,8 +100,34 @@ def test_main_prints_figures(tmp_path, capsys):
 
 def test_main_fails_without_late_probes(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log(CALIBRATED, reading(10110), reading(20110)))
+    path.write_text(log(CALIBRATED, reading(10110), reading(20110), interval()))
     assert whole.main(["whole", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_fails_without_the_interval(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log(CALIBRATED, reading(10110), reading(20110), *late()))
+    assert whole.main(["whole", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_range_reading_against_its_own_interval(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log(CALIBRATED, reading(10110), reading(1000330), interval(990000)))
+    assert snipt_range.main(["range", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["interval_error_lsb"]) == pytest.approx(220 / 55.0)
+    assert float(lines["offset_ps"]) == 110
+
+
+def test_range_fails_without_the_interval_or_a_reading(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    for text in (log(CALIBRATED, reading(10110), reading(1000330)),
+                 log(CALIBRATED, reading(10110), interval(990000)),
+                 interval(990000).replace("9.9", "x")):
+        path.write_text(text)
+        assert snipt_range.main(["range", str(path)]) == 1
     assert capsys.readouterr().out == ""
 
 
