@@ -109,6 +109,21 @@ mismatch: $(COSIM) layout
 	  > $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # ----------------------------------------------------------------------------
+# Model bench as CI runs it: every corner, and 10 mismatch samples at tt
+# ----------------------------------------------------------------------------
+# signoff sim draws a row's samples at every corner it is given, so the
+# samples run at tt alone.
+.PHONY: model
+model: layout
+	mkdir -p $(BUILD)/model
+	status=0; \
+	signoff sim signoff/snipt.toml model --corner tt --samples 10 -j 2 --out $(BUILD)/model/tt \
+	  > $(BUILD)/model/tt.log 2>&1 || status=1; \
+	signoff sim signoff/snipt.toml model --corner ss,ff,sf,fs --samples 0 -j 2 --out $(BUILD)/model/corners \
+	  > $(BUILD)/model/corners.log 2>&1 || status=1; \
+	cat $(BUILD)/model/tt.log $(BUILD)/model/corners.log; exit $$status
+
+# ----------------------------------------------------------------------------
 # A 1 us reading on transistors at tt, outside CI (a few hours on one core)
 # ----------------------------------------------------------------------------
 range: all
