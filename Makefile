@@ -19,7 +19,7 @@ CELL_FLAGS  := -DFUNCTIONAL -DUNIT_DELAY=\#0 $(CELL_MODELS)/primitives.v $(CELL_
 BLOCK_BENCHES := ring_alone_tb input_buffer_tb tspc_div8_tb element_chain_tb initial_chain_tb latch_hold_tb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim blocks crossings mismatch range layout layout-png test clean
+.PHONY: all sim blocks crossings mismatch range plots layout layout-png test clean
 
 # Everything the benches read: the logic for d_cosim, the drawn core and the
 # Run-time logic on kit cells
@@ -144,6 +144,14 @@ logic:
 .PHONY: flow
 flow:
 	sh flow/run_flow.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from the last signoff run of signoff/snipt.toml
+# ----------------------------------------------------------------------------
+PLOT_RUN ?= $(BUILD)/signoff/snipt/spec
+plots:
+	$(PYTHON) -m snipt.plots $(PLOT_RUN)/ring/tt/ring.dat $(PLOT_RUN)/model/tt_sample_1/codes.txt \
+	  $(PLOT_RUN)/values.csv doc "Model at tt, mismatch sample 1"
 
 # ----------------------------------------------------------------------------
 # Layout of the ring core, GDS in build/layout

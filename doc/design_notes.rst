@@ -830,3 +830,85 @@ LVS, so it is not part of the design. The fix still open is a floorplan in
 which the turns cross no other lane and every feedback link takes the same
 drops and tracks, with its length made up on one layer. The item stands in the
 pending list as layout_link_matching.
+
+20. The co-simulation found a top module without ports
+======================================================
+
+With the kit's clock-gate cell in the RTL, the Icarus image for d_cosim was
+compiled with the kit's functional cell models, and every cell of that
+library became a root module. The whole bench then stopped at its first
+time point with "Top module has no ports!" and an assertion in vpi_scan,
+because the d_cosim shim took one of those roots for the logic. The image is
+now compiled with ``-s snipt_cosim``, so the wrapper is the only root.
+
+21. A calibration request left unknown
+======================================
+
+The logic bench's reset scenario holds every input that reset does not define
+at X through reset and for four reference cycles after it. The sequencer's
+calibration request was written as ``(request AND NOT begin) OR rise``, so an
+unknown rise of the calibrate pin kept the request unknown for good. The
+clock gate's enable and the calibration accept then stayed unknown, no
+division followed N50, and ready rose with calibrated low and lsb_q zero,
+while every output bit was known. The request is now written in priority
+form (a rise sets it, otherwise the start of a calibration clears it), which
+is the same logic for known inputs, and the scenario passes
+(``signoff sim signoff/snipt.toml logic``).
+
+22. The second whole-bench reading ended after the run
+======================================================
+
+Waiting for the division before ready and the second Read cycle moved the
+whole bench's first reading by 525 ns and its second by 325 ns. The second
+reading's result then came at 2662.6 ns, after the run's end at 2650 ns, and
+the post script found one reading where two are needed. The run now ends at
+2675 ns, and the deck's timeline comment gives the sequencer's times.
+
+23. Power bench too slow for CI
+===============================
+
+The first power bench measured three reference cycles of a pin reading's Run,
+after reset and calibration, with the Run-time logic (245 kit cells, about
+4,600 transistors) beside the extracted core. It had not finished after 30
+minutes at tt. Two cut-down runs of the same deck in plain ngspice with
+``acct``, ended at 30 ns and at 230 ns, showed why: setting up the circuit
+took about 6 minutes, and through N0's short Run each time point cost about
+60 ms, so every nanosecond of a running ring (about 270 time points) cost
+about 16 s. The ring runs about 3 ns in N0, 50 ns in N50 and at least
+70 ns in a pin reading. The bench now takes the power over the two whole
+reference cycles of the N50 reading's Run, which the sequencer reaches from
+reset on its own, and ends 3 ns after them; at tt it took 10.5 minutes under
+``signoff sim``.
+
+24. Model agreement lost to wire taken to ground
+================================================
+
+The first element bench loaded each link and feedback net with the ring's
+extracted wire as a capacitance to ground, and the model ran 1.8 to 3.0%
+faster than the extracted ring. The extracted ring holds part of that wire as
+coupling between link and feedback nets, and the two row-end turns carry
+0.6 fF more between the halves of their element, which is why elements 7 and
+15 run slower. The element bench now keeps those couplings as couplings, and
+the model agrees within 0.7 to 2.0% at the five corners
+(``signoff sim signoff/snipt.toml model``).
+
+25. A one-sided slip hidden by the sync latch
+=============================================
+
+The model's planted fault was first a narrow n-half input device in the
+initial element. The sync latch pulls the slow half along with the fast one,
+so element 0 slowed by too little, and the DNL stayed at 0.28 to 0.375 LSB
+against the 0.5 LSB row. Longer gate lengths broke the drawing (an LVS short
+and a met2 spacing error in draw_core.py). The planted slip is now the p-half
+ring input at two minimum fingers (0.84 um against 4.4 um), which slows
+element 0 to about 113 ps against a 74 ps mean at tt and moves the DNL to
+0.50 to 0.63 LSB.
+
+26. Counter slack lost to a ripple chain
+========================================
+
+In the stock flow's default synthesis, Yosys's early abc pass flattened the
+counter's carry tree before the kit's half adders were extracted, and the
+ten half adders that resulted missed 3.8 ns by 0.44 ns at the slow corner.
+The flow now synthesises with ``SYNTH_ARGS = -noabc``, and the counter
+closes with 1.14 ns of setup slack at the slow corner.
