@@ -3,9 +3,9 @@ Whole circuit under mismatch
 
 ``make mismatch`` runs the whole bench under the kit's device mismatch, five
 fixed-seed samples at tt, outside CI. The figures below come from one such
-run on commit 472dec2 (``signoff sim signoff/snipt.toml whole --corner tt
---samples 5``), with ring16 extracted from its drawing and the input buffer,
-divider and bus drivers as schematics. Each sample calibrates and then reads
+run on the tree of commit 8be444c (``signoff sim signoff/snipt.toml whole
+--corner tt --samples 5``), with ring16 extracted from its drawing and the
+input buffer, divider and bus drivers as schematics. Each sample calibrates and then reads
 10 ns and 20 ns; the interval error is the calibrated 20 ns minus 10 ns
 reading error, held by the specification to at most 3 LSB.
 
