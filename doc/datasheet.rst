@@ -415,7 +415,7 @@ which is the figure given. It is an estimate, not a measured spread.
 
 The power row reads the power bench at tt (1.8 V, 27 C): the core with its
 drawn ring extracted, and the logic that is clocked or driven during Run
-(counter, sequencer, clock gate and input registers, 245 kit cells)
+(counter, sequencer, clock gate and input registers, 246 kit cells)
 synthesised at tt and simulated as transistors, with the 40 MHz reference
 running. The power is taken over two whole reference cycles of the N50
 calibration reading's Run. The datapath, which is quiet in Run, is left out;
@@ -433,7 +433,7 @@ it as a cross-check, with activity from a gate-level run of one pin reading.
    * - Core: ring, divider, input buffer, bus drivers
      - 6.24
      - power bench, extracted ring
-   * - Run-time logic, 245 kit cells, no wire
+   * - Run-time logic, 246 kit cells, no wire
      - 0.06
      - power bench, transistors
    * - Total (power row, limit 8 mW)
@@ -657,12 +657,10 @@ Every figure above names its run. The runs are listed in the following table.
        and bus drivers are schematics, so signoff labels those rows "on the
        schematic".
    * - Range run
-     - ``make range`` at tt, outside CI, on the circuits, benches and layout
-       of commit 8be444c and the logic of commit 713d506, whose calibration
-       request is the same logic for known inputs (SNIPT design notes, "A
-       calibration request left unknown"); ring16 extracted. It took 52
-       minutes on one core. The readings were 10,029 ps and 1,000,730 ps,
-       with N0 = 24 and N50 = 707.
+     - ``make range`` at tt, outside CI, on the tree of commit 44fd111, whose
+       circuits, benches, layout and logic are those of commit 8be444c;
+       ring16 extracted. It took 52 minutes on one core. The readings were
+       10,029 ps and 1,000,730 ps, with N0 = 24 and N50 = 707.
    * - Mismatch run
      - ``make mismatch`` on the tree of commit 8be444c, outside CI: the
        whole bench under five fixed-seed samples at tt (doc/mismatch.rst).
