@@ -600,18 +600,20 @@ cases over five sets of model delays (calibration, odd intervals up to 1 us,
 both parity outcomes near element 15, second edges in Run, Static and Read, a
 Start before Arm, the timeout, the counter's carry and wrap, Stop before
 Start, a reset during a reading, enable low, and a quiet datapath clock in
-Run), and none fails. With every input that reset does not define held at X,
-no output bit is unknown after reset. The planted wrong-sign parity
-correction fails six cases.
+Run), and none fails in the CI run. The logic bench models the core, so these
+figures come from the model and the RTL. With every input that reset does
+not define held at X, no output bit is unknown after reset. The planted
+wrong-sign parity correction fails six cases (faults check, CI run).
 
 13. Area
 ========
 
 Area is reported only. The drawn ring core (ring16, with its 16 elements,
-latches and four dummy slices) measures 113.60 x 45.32 um (5,148 um2). The
+latches and four dummy slices) measures 113.60 x 45.32 um (5,148 um2), as
+``make layout`` prints it at commit 893deee. The
 input buffer, the divider and the bus drivers are not drawn. The logic's
 standard cells cover 21,841 um2 in a die of 47,541 um2 at the flow's 40%
-target utilisation (section 12).
+target utilisation (flow bench, CI run).
 
 14. Plots
 =========

@@ -862,7 +862,11 @@ Waiting for the division before ready and the second Read cycle moved the
 whole bench's first reading by 525 ns and its second by 325 ns. The second
 reading's result then came at 2662.6 ns, after the run's end at 2650 ns, and
 the post script found one reading where two are needed. The run now ends at
-2675 ns, and the deck's timeline comment gives the sequencer's times.
+2675 ns, and the deck's timeline comment gives the sequencer's times. The
+1 us range bench, made from the same deck without the late-edge measures,
+first stopped with "no simulations run", because ngspice in batch mode runs
+nothing when the only measure is a parameter; it now also measures the time
+its second reading becomes valid.
 
 23. Power bench too slow for CI
 ===============================
@@ -878,7 +882,10 @@ about 16 s. The ring runs about 3 ns in N0, 50 ns in N50 and at least
 70 ns in a pin reading. The bench now takes the power over the two whole
 reference cycles of the N50 reading's Run, which the sequencer reaches from
 reset on its own, and ends 3 ns after them; at tt it took 10.5 minutes under
-``signoff sim``.
+``signoff sim``. Its first window opened at 512.8 ns, before ``started`` had
+risen (512.9 ns at tt), and snipt.power refused the run as it should; the
+window now opens at 513.2 ns and closes at 563.2 ns, before the freeze at
+564.6 ns.
 
 24. Model agreement lost to wire taken to ground
 ================================================
