@@ -74,7 +74,9 @@ supply, 1.62 to 1.98 V.
      - High enables the ring; low holds it precharged and ``ready`` low
    * - calibrate
      - input
-     - A rising edge requests a new calibration after the current reading
+     - A rising edge requests a new calibration after the current reading.
+       It is needed whenever the supply or the temperature has moved
+       (section 4).
    * - ready
      - output
      - Armed: the next Start and Stop edges make a reading
@@ -173,7 +175,11 @@ lsb_q = floor(50000 x 4096 / (N50 - N0)) in Q8.12, one quotient bit per
 reference cycle, and ``ready`` rises only when the division is done. A
 reading is result_ps = ((code - N0) x lsb_q) >> 12, and ``underrange`` is set
 where the code is below N0. A calibration whose N50 reading is not above N0,
-or which overranges, is repeated from N0.
+or which overranges, is repeated from N0. A calibration holds only at the
+supply and temperature where it ran. Nothing tracks the ring's delay between
+calibrations, and a reading taken after the supply or the temperature has
+moved misses the 3 LSB of the interval error, so ``calibrate`` must be raised
+again after either moves.
 
 The times below come from the whole bench at tt in the CI run (section 13),
 in which reset is released at 100 ns. They are set by reference cycles, so
@@ -227,8 +233,11 @@ The mean LSB before calibration comes from the ring bench, which holds Arm for
 error is the calibrated reading of a 20 ns interval minus that of a 10 ns
 interval, against 10 ns, in the whole bench after its own calibration. The
 offset is the 10 ns reading minus 10 ns; calibration removes it from the
-difference of two readings. All figures below come from the CI run on the
-extracted ring (the input buffer, divider and bus drivers are schematics).
+difference of two readings. Each interval error and offset of this datasheet
+comes from one pair of readings, whose codes the whole bench's step control
+can move by up to two, so each holds only to within two LSB. All figures
+below come from the CI run on the extracted ring (the input buffer, divider
+and bus drivers are schematics).
 
 .. list-table:: LSB, interval error and offset at each corner (extracted ring, CI run)
    :header-rows: 1
@@ -473,15 +482,16 @@ row is held at tt only, as the specification states it.
 10. Supply and temperature ranges
 =================================
 
-SNIPT works from 1.62 to 1.98 V and from -40 to 85 C. The five corners of the
-limits reach both ends: ss at 1.62 V and -40 C with resistors and capacitors
-high, ff at 1.98 V and 85 C with them low, and tt, sf and fs at 1.8 V and
-27 C. ``make crossings`` runs the block benches, the ring bench and the whole
-bench once more at the crossings of process, supply and temperature that the
-ranges allow, outside CI; its table is doc/crossings.rst, and its run is
-listed in section 15. The table below gives the range of each main figure
-over the ten points, on the extracted ring, with five mismatch samples at
-each point for the ring bench.
+SNIPT works from 1.62 to 1.98 V and from -40 to 85 C. Every figure of this
+datasheet holds at the supply and temperature of the last calibration
+(section 4). The five corners of the limits reach both ends: ss at 1.62 V and
+-40 C with resistors and capacitors high, ff at 1.98 V and 85 C with them low,
+and tt, sf and fs at 1.8 V and 27 C. ``make crossings`` runs the block
+benches, the ring bench and the whole bench once more at the crossings of
+process, supply and temperature that the ranges allow, outside CI; its table
+is doc/crossings.rst, and its run is listed in section 15. The table below
+gives the range of each main figure over the ten points, on the extracted
+ring, with five mismatch samples at each point for the ring bench.
 
 .. list-table:: Figures over the ten crossings (extracted ring, crossings run)
    :header-rows: 1

@@ -54,6 +54,8 @@ The figures below come from one `.ci/run` on a clean clone of commit 8be444c wit
 | single_shot (estimate) | | 1.00 | 1.09 | 0.93 | 0.97 | 1.02 | ps rms | noise |
 | late_edges, late_edge_phases (project rows) | 0 | 0 | 0 | 0 | 0 | 0 | | whole |
 
+Each interval error and offset above comes from one pair of readings, whose codes the whole bench's step control can move by up to two, so each holds only to within two LSB (datasheet, section 5, "LSB, interval error and offset").
+
 Under mismatch (5 fixed-seed samples at tt, same run) the ring bench gives 0 faults, slack 259 to 268 ps and spacing 8.4 to 13.2%. The power bench takes the supply over two whole reference cycles of the N50 calibration reading's Run: 6.24 mW in the core and 0.06 mW in the Run-time logic (246 kit cells, synthesised, no wire); the quiet datapath's Liberty leakage is 5.5 nW. The stock flow's routed logic draws 0.51 mW in a gate-level reading, so the core with routed logic comes to about 6.75 mW.
 
 The mean LSB of the ring bench at tt, ss, ff, sf and fs is, before extraction (`signoff sim signoff/snipt.toml ring --schematic --corner tt,ss,ff,sf,fs --samples 0`, commit 472dec2) 52.2, 84.2, 38.3, 54.3 and 51.2 ps; extracted (the CI run above) 73.1, 120.7, 53.7, 77.3 and 70.8 ps; and with the wire estimates that ring16.sp carried before the drawing (`signoff sim signoff/snipt.toml ring --corner tt,ss,ff,sf,fs` at commit 8c28ca6) 58.7, 95.1, 42.8, 61.2 and 57.3 ps.
