@@ -181,7 +181,7 @@ calibrations, and a reading taken after the supply or the temperature has
 moved misses the 3 LSB of the interval error, so ``calibrate`` must be raised
 again after either moves.
 
-The times below come from the whole bench at tt in the CI run (section 13),
+The times below come from the whole bench at tt in the CI run (section 15),
 in which reset is released at 100 ns. They are set by reference cycles, so
 they are the same at every corner to within the Start and Stop paths.
 
@@ -235,9 +235,10 @@ interval, against 10 ns, in the whole bench after its own calibration. The
 offset is the 10 ns reading minus 10 ns; calibration removes it from the
 difference of two readings. Each interval error and offset of this datasheet
 comes from one pair of readings, whose codes the whole bench's step control
-can move by up to two, so each holds only to within two LSB. All figures
-below come from the CI run on the extracted ring (the input buffer, divider
-and bus drivers are schematics).
+can move by up to two (schematic runs at the five corners against a step held
+near 5 ps, SNIPT design notes, "Benches too slow for the stock ngspice"), so
+each holds only to within two LSB. All figures below come from the CI run on
+the extracted ring (the input buffer, divider and bus drivers are schematics).
 
 .. list-table:: LSB, interval error and offset at each corner (extracted ring, CI run)
    :header-rows: 1
